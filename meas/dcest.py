@@ -1,0 +1,87 @@
+"""DC input recovered from the modulator's bit and integrator states, over held windows of a DC run.
+
+For N held cycles, with d = +-1 and the states read at the end of each sampling phase,
+u = FS mean(d) + (y1[N] - y1[0]) / (a1 N) + (g / a1) mean(y2).
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas.wave import MeasureError, column, figure, read, run_dir
+
+
+def falls(time, level):
+    threshold = 0.5 * (np.max(level) + np.min(level))
+    if np.max(level) - np.min(level) < 0.5:
+        raise MeasureError("the sampling phase does not switch")
+    high = level > threshold
+    found = []
+    for index in np.nonzero(high[:-1] & ~high[1:])[0]:
+        share = (threshold - level[index]) / (level[index + 1] - level[index])
+        found.append(time[index] + share * (time[index + 1] - time[index]))
+    return np.array(found)
+
+
+def estimate(time, phase, bit, y1, y2, start, cycles, a1, g, fs, before=1e-9):
+    """The DC input of the window of `cycles` cycles whose first sampling phase ends after `start`."""
+    edges = falls(time, phase)
+    edges = edges[edges > start]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"only {len(edges)} sampling phases end after {start * 1e6:.3f} us, {cycles + 1} needed")
+    edges = edges[: cycles + 1]
+    period = float(np.median(np.diff(edges)))
+    if np.any(np.abs(np.diff(edges) - period) > 0.05 * period):
+        raise MeasureError("the sampling phases are not evenly spaced")
+    reads = edges - before
+    states1 = np.interp(reads, time, y1)
+    states2 = np.interp(reads[:-1], time, y2)
+    logic = np.interp(edges[:-1] + period / 4, time, bit)
+    swing = np.max(bit) - np.min(bit)
+    if swing < 0.5:
+        raise MeasureError("the bit never switches")
+    middle = 0.5 * (np.max(bit) + np.min(bit))
+    if np.any(np.abs(logic - middle) < 0.25 * swing):
+        raise MeasureError("the bit is between levels where it is read")
+    decisions = np.where(logic > middle, 1.0, -1.0)
+    return fs * decisions.mean() + (states1[-1] - states1[0]) / (a1 * cycles) + (g / a1) * states2.mean(), edges
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--file", default="dc.dat")
+    parser.add_argument("--start", type=float, required=True, help="time the first input segment starts, s")
+    parser.add_argument("--period", type=float, default=100e-9)
+    parser.add_argument("--warmup", type=int, default=16)
+    parser.add_argument("--held", type=int, default=128)
+    parser.add_argument("--segments", type=int, default=2, help="input segments, back to back")
+    parser.add_argument("--a1", type=float, default=0.4)
+    parser.add_argument("--g", type=float, default=2.4e-3)
+    parser.add_argument("--fs", type=float, default=0.3, help="full scale, differential V")
+    args = parser.parse_args(argv)
+    try:
+        path = (Path(args.dir) if args.dir else run_dir()) / args.file
+        data = read(path)
+        time = column(data, "time", path)
+        signals = [column(data, name, path) for name in ("p1", "bit", "y1", "y2", "vin")]
+        errors = []
+        for segment in range(args.segments):
+            begin = args.start + segment * (args.warmup + args.held) * args.period
+            start = begin + args.warmup * args.period
+            found, edges = estimate(time, *signals[:4], start, args.held, args.a1, args.g, args.fs)
+            applied = float(np.mean(np.interp(edges[:-1] - 1e-9, time, signals[4])))
+            errors.append(abs(found - applied) / args.fs * 100)
+            figure(f"u{segment}_mv", found * 1e3, 6)
+            figure(f"vin{segment}_mv", applied * 1e3, 6)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    figure("err_pct", max(errors))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
