@@ -1,0 +1,71 @@
+comparator: offset by a slow ramp, decision time and kickback at 1 mV overdrive
+
+.param ramp=1 vos=0 od=0
+.param span=20m tramp=16u
+
+vdd vdd 0 {vdd}
+
+* strobe as clkgen makes it: rises at the start of p1, 1 ns edges
+vstb stbsrc 0 pulse(0 {vdd} 20n 1n 1n 48n 100n)
+rstb stbsrc strobe 50
+
+* differential input = slow ramp + vos +- od (od alternates each cycle, steps 75 ns after the strobe)
+vramp d1 0 pwl(0 {-span*ramp} 10n {-span*ramp} {10n+tramp} {span*ramp} {10n+2*tramp} {-span*ramp})
+vstep d2 d1 pulse({vos+od} {vos-od} 95n 1n 1n 99n 200n)
+bsp srcp 0 v=0.9+0.5*v(d2)
+bsn srcn 0 v=0.9-0.5*v(d2)
+
+* int2 output as the source: about 1 kohm, Cl2 + Cf2 about 1 pF
+rsp srcp inp 1k
+rsn srcn inn 1k
+cinp inp 0 1p
+cinn inn 0 1p
+
+xdut vdd 0 inp inn strobe q qb comparator
+
+* decimator's first flop on the bit line
+xff 0 q 0 0 vdd vdd qff sky130_fd_sc_hd__dfxtp_1
+
+.ic v(q)=0 v(qb)={vdd}
+.save v(q) v(inp) v(inn) v(d2) v(strobe) v(vdd)
+
+.control
+set noaskquit
+tran 1n 32.02u
+let half = v(vdd)[0] / 2
+meas tran t_up when v(q)=$&half rise=1
+meas tran t_dn when v(q)=$&half fall=1
+meas tran v_up find v(d2) at=t_up
+meas tran v_dn find v(d2) at=t_dn
+let offset_mv = 1000 * (v_up + v_dn) / 2
+let hyst_mv = 1000 * (v_up - v_dn)
+echo "offset_mv = $&offset_mv"
+echo "hyst_mv = $&hyst_mv"
+
+let vosv = (v_up + v_dn) / 2
+alterparam ramp=0
+alterparam od=1m
+alterparam vos=$&vosv
+reset
+tran 0.01n 620n
+let half = v(vdd)[0] / 2
+meas tran td2 trig v(strobe) val=$&half rise=2 targ v(q) val=$&half cross=2
+meas tran td3 trig v(strobe) val=$&half rise=3 targ v(q) val=$&half cross=3
+meas tran td4 trig v(strobe) val=$&half rise=4 targ v(q) val=$&half cross=4
+meas tran td5 trig v(strobe) val=$&half rise=5 targ v(q) val=$&half cross=5
+let t_decide_ns = 1e9 * vecmax(vector(td2, td3, td4, td5))
+echo "t_decide_ns = $&t_decide_ns"
+let kd = abs(v(inp) - v(inn) - v(d2))
+let kc = abs(v(inp) + v(inn) - 1.8)
+meas tran k2 max kd from=115n to=185n
+meas tran k3 max kd from=215n to=285n
+meas tran k4 max kd from=315n to=385n
+meas tran k5 max kd from=415n to=485n
+meas tran c2 max kc from=115n to=185n
+meas tran c5 max kc from=415n to=485n
+let kickback_mv = 1000 * vecmax(vector(k2, k3, k4, k5))
+let kickback_cm_mv = 500 * vecmax(vector(c2, c5))
+echo "kickback_mv = $&kickback_mv"
+echo "kickback_cm_mv = $&kickback_cm_mv"
+.endc
+.end

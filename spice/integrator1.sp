@@ -1,0 +1,31 @@
+* first integrator: int1_core with its switches, cmfb and the resonator path
+
+.subckt integrator1 vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn ibn ibp
++ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
+
+xcore vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn int1_core
+
+* input sampled on the bottom plates, opened after the top plates
+xinp inp sbp p1d p1db vdd vss tg_in
+xinn inn sbn p1d p1db vdd vss tg_in
+
+* dac: bit high puts +fs on the p side
+xdacpp vrefp sbp dacp dacpb vdd vss tg_in
+xdacpn vrefn sbn dacp dacpb vdd vss tg_in
+xdacnp vrefn sbp dacn dacnb vdd vss tg_in
+xdacnn vrefp sbn dacn dacnb vdd vss tg_in
+
+* top plates: input common mode in p1, summing nodes in p2
+xtopcp vcmi stp p1 p1b vdd vss tg_ota
+xtopcn vcmi stn p1 p1b vdd vss tg_ota
+xtopsp stp sump p2 p2b vdd vss tg_ota
+xtopsn stn sumn p2 p2b vdd vss tg_ota
+
+* resonator: cg samples y2 crossed over in p1, dumps against vcm in p2, so -g
+xresp y2n gbp p1d p1db vdd vss tg_small
+xresn y2p gbn p1d p1db vdd vss tg_small
+xrescp vcm gbp p2d p2db vdd vss tg_small
+xrescn vcm gbn p2d p2db vdd vss tg_small
+
+xcm vdd vss outp outn cmc vbcm vcm p1 p1b p2 p2b cmfb
+.ends integrator1

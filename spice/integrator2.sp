@@ -1,0 +1,40 @@
+* second integrator: the same ota at half bias, cs2 0.25 pF, cf2 1.0 pF, cl2 0.8 pF a side
+
+.subckt integrator2 vdd vss inp inn vrefp vrefn vcm vcmi outp outn ibn ibp
++ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
+
+xota vdd vss sumn sump outp outn cmc vbcm ibn ibp ota
+
+* cs2: one 11 x 11 um unit a side, top plate on the ota side
+xcsp stp sbp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn stn sbn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* cf2: four units a side
+xcfp1 sump outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfp2 sump outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfp3 sump outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfp4 sump outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfn1 sumn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfn2 sumn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfn3 sumn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfn4 sumn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* cl2: sets int2's phase margin to int1's (half gm, higher feedback factor)
+xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+xinp inp sbp p1d p1db vdd vss tg_small
+xinn inn sbn p1d p1db vdd vss tg_small
+
+xdacpp vrefp sbp dacp dacpb vdd vss tg_small
+xdacpn vrefn sbn dacp dacpb vdd vss tg_small
+xdacnp vrefn sbp dacn dacnb vdd vss tg_small
+xdacnn vrefp sbn dacn dacnb vdd vss tg_small
+
+xtopcp vcmi stp p1 p1b vdd vss tg_small
+xtopcn vcmi stn p1 p1b vdd vss tg_small
+xtopsp stp sump p2 p2b vdd vss tg_small
+xtopsn stn sumn p2 p2b vdd vss tg_small
+
+xcm vdd vss outp outn cmc vbcm vcm p1 p1b p2 p2b cmfb
+.ends integrator2
