@@ -19,7 +19,8 @@ vrn refn 0 0.75
 rrp refp vrefp 10
 rrn refn vrefn 10
 
-iib 0 ibias 10u
+* the bias reference comes up with the supply: an ideal 10 uA at 0 V supply has nowhere to go
+iib 0 ibias pwl(0 0 {tramp} 10u)
 
 * 10 MHz clock, 1 ns edges, 50 ohm
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
@@ -31,6 +32,8 @@ xdut vdd 0 inp inn vrefp vrefn ibias clk bit caelum_mod
 xff clk bit 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 .save v(bit) v(xdut.p1) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(srcp) v(srcn) v(vdd) i(vvdd)
+* klu: the whole-modulator transient runs about a quarter faster than with sparse
+.option klu
 .tran 0.5n {tend} 0 2n
 
 .control

@@ -1,8 +1,79 @@
-ota dc placeholder
-v1 a 0 {vdd}
-r1 a 0 1k
+ota_dc: int1 ota gain over the output range, tail headroom and offset
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* bias from biasgen, fed as in the modulator
+iibias vdd ibias 10u
+ribias vdd ibias 20meg
+vrefp refp 0 1.05
+rrefp refp vrefp 10
+vrefn refn 0 0.75
+rrefn refn vrefn 10
+xbias vdd vss ibias vrefp vrefn vcm vcmi ibn ibp ibn2 ibp2 biasgen
+* int2 bias outputs loaded by diodes standing for the second ota
+xdn2 ibn2 ibn2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1
+xdp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2
+
+* int1 in its integrating-phase load: cs1 bottom plates on the references, cg on vcm
+xdut vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn int1_core
+* cs1 and cg top plates joined to the summing nodes through the p2 switch's on resistance
+rstp stp sump 300
+rstn stn sumn 300
+rsbp sbp vrefp 200
+rsbn sbn vrefn 200
+rgbp gbp vcm 500
+rgbn gbn vcm 500
+ccmfb1 outp vss 0.3p
+ccmfb2 outn vss 0.3p
+
+* high-gain loop: the output difference is held at vtarget by feeding it back, inverted, to the inputs
+* through 1 kohm; vac in series opens nothing, the gain is read as vod/vid at the ota pins
+vtarget vt 0 0
+eloopp fbp vcmi outn outp 0.5
+eloopn fbn vcmi outp outn 0.5
+etgtp fbp2 fbp vt 0 0.5
+etgtn fbn2 fbn vt 0 -0.5
+vacp fbp2 acp dc 0 ac 0.5
+vacn fbn2 acn dc 0 ac -0.5
+rfbp acp sumn 1k
+rfbn acn sump 1k
+
+* the switched-capacitor cmfb has no dc path: this servo is the bench's stand-in for it at dc
+bcmfb cmc 0 v=v(vbcm)+10*((v(outp)+v(outn))/2-v(vcm))
+
 .control
+set wr_singlescale
+let gmin_db = 1000
+let vlist = vector(21)/20 - 0.5
+let k = 0
+while k < 21
+  alter vtarget dc = vlist[k]
+  op
+  let vod_op = v(outp) - v(outn)
+  echo "vod $&vod_op"
+  ac lin 1 0.1 0.1
+  let adb = db((v(outp) - v(outn)) / (v(sumn) - v(sump)))
+  echo "gain_db $&adb"
+  if adb < gmin_db
+    let gmin_db = adb
+  end
+  let k = k + 1
+end
+alter vtarget dc = 0
 op
-echo "x = $&v(a)"
+let vid = v(sumn) - v(sump)
+let offset_mv = 1000*vid
+let head_n = v(xdut.x1.tn)
+let head_p = v(vdd) - v(xdut.x1.tp)
+let tail_headroom_mv = 1000*head_n
+if head_p < head_n
+  let tail_headroom_mv = 1000*head_p
+end
+let idd_ua = -1e6*i(vdd)
+echo "vcmi $&v(vcmi) vcm $&v(vcm) ibn $&v(ibn) ibp $&v(ibp) head_n $&head_n head_p $&head_p"
+echo "gain_min_db = $&gmin_db"
+echo "tail_headroom_mv = $&tail_headroom_mv"
+echo "offset_mv = $&offset_mv"
 .endc
 .end

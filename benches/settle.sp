@@ -19,7 +19,8 @@ vrn refn 0 0.75
 rrp refp vrefp 10
 rrn refn vrefn 10
 
-iib 0 ibias 10u
+* the bias reference comes up with the supply: an ideal 10 uA at 0 V supply has nowhere to go
+iib 0 ibias pwl(0 0 {tramp} 10u)
 
 * bit from the bench: high until b's sampling phase, then low
 vbit bits 0 pwl(0 {vdd} {tb+20n} {vdd} {tb+21n} 0)
@@ -42,6 +43,8 @@ xint2 vdd 0 y1p y1n vrefp vrefn vcm vcmi y2p y2n ibn2 ibp2
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb integrator2
 
 .save v(y1p) v(y1n) v(p2)
+* klu: the whole-modulator transient runs about a quarter faster than with sparse
+.option klu
 .tran 0.1n {tend} 0 0.2n
 
 .control

@@ -15,20 +15,20 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=a}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=b}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {Ron <= 500 ohm at 0.8 V, ss cold} 260 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 0 0 0 {name=M2 L=0.35 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Ron <= 500 ohm over 0.7-1.0 V, ss cold} 260 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 0 0 0 {name=M2 L=0.35 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 lab=b}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l6 lab=enb}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l7 lab=a}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=vdd}
-T {equal width, balances n and p charge at 0.8 V} 680 -60 0 0 0.2 0.2 {}
+T {1.5x the n width: sets Ron near 1 V at ss cold, where n is weak} 680 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=M3 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l9 lab=a}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l10 lab=enb}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l11 lab=a}
 C {devices/lab_pin.sym} 220 260 0 1 {name=l12 lab=vss}
 T {half-size dummy, takes M1 charge} 260 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 260 0 0 {name=M4 L=0.35 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 260 0 0 {name=M4 L=0.35 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l13 lab=a}
 C {devices/lab_pin.sym} 600 260 0 0 {name=l14 lab=en}
 C {devices/lab_pin.sym} 640 290 0 1 {name=l15 lab=a}

@@ -1,8 +1,9 @@
 """Input-referred in-band noise of the first integrator: kT/C plus the OTA's noise, an estimate from .noise.
 
-ngspice has no periodic noise analysis. The OTA's white noise is sampled at the end of the integrating
-phase, so its density is integrated to ten times the closed-loop bandwidth and folded into the band by
-the oversampling ratio; the in-band part, flicker included, is taken as it is. The second integrator's
+ngspice has no periodic noise analysis. The OTA's noise is sampled at the end of the integrating
+phase: above the band its input-referred density is weighted by the closed loop's response (relative
+to its in-band level), integrated to the end of the sweep and folded into the band by the
+oversampling ratio; the in-band part, flicker included, is taken as it is. The second integrator's
 noise is shaped by the loop and left out.
 """
 
@@ -48,6 +49,21 @@ def bandwidth(freq, transfer):
     return float(math.exp(math.log(freq[index - 1]) + share * (math.log(freq[index]) - math.log(freq[index - 1]))))
 
 
+def folded_power(freq, density, closed_loop):
+    """Density squared times |H/H(ref)|^2, integrated from the band edge to the end of the sweep."""
+    cl_freq, transfer = closed_loop
+    magnitude = np.abs(transfer)
+    if cl_freq[0] > BAND[1] or cl_freq[-1] < freq[-1] * 0.999:
+        raise MeasureError("the closed-loop sweep does not span the noise sweep above the band")
+    reference = float(np.exp(np.interp(math.log(REFERENCE), np.log(cl_freq), np.log(magnitude))))
+    grid = np.unique(np.concatenate([[BAND[1]], freq[freq > BAND[1]]]))
+    weight = np.exp(np.interp(np.log(grid), np.log(cl_freq), np.log(magnitude))) / reference
+    power = np.exp(np.interp(np.log(grid), np.log(freq), np.log(density**2))) * weight**2
+    if power[-1] > 0.01 * power.max():
+        raise MeasureError("the output noise has not fallen by 20 dB at the end of the sweep")
+    return float(np.trapezoid(power, grid))
+
+
 def budget(freq, density, closed_loop, cs, temp_c):
     """Noise powers (V^2): kT/C, OTA in band, OTA folded; and the closed-loop bandwidth."""
     if cs <= 0 or not math.isfinite(cs):
@@ -58,7 +74,7 @@ def budget(freq, density, closed_loop, cs, temp_c):
     ktc = 4 * BOLTZMANN * kelvin / (cs * OSR)
     f_cl = bandwidth(*closed_loop)
     in_band = integrate(freq, density, *BAND)
-    folded = integrate(freq, density, BAND[1], 10 * f_cl) / OSR
+    folded = folded_power(freq, density, closed_loop) / OSR
     return ktc, in_band, folded, f_cl
 
 

@@ -1,0 +1,99 @@
+"""Writes the datasheet's plots (docs/*.png) from signoff sim run folders.
+
+    python3 docs/plots.py            after `signoff sim signoff/caelum.toml dc --corner tt`, and loop and noise
+
+Each plot's title names the run folder it was drawn from. These PNGs are generated: rerun this to
+renew them.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from meas.wave import read  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff"
+
+
+def dc_run(folder, out):
+    data = read(folder / "dc.dat")
+    time = data["time"] * 1e6
+    fig, axes = plt.subplots(3, 1, figsize=(7, 5.5), sharex=True)
+    axes[0].plot(time, data["vin"] * 1e3, color="k")
+    axes[0].set_ylabel("input, mV")
+    axes[1].plot(time, data["y1"], lw=0.5, label="y1")
+    axes[1].plot(time, data["y2"], lw=0.5, label="y2")
+    axes[1].set_ylabel("states, V")
+    axes[1].legend(loc="upper right", fontsize=8)
+    window = 100
+    bit = (data["bit"] > 0.9).astype(float) * 2 - 1
+    step = np.median(np.diff(time))
+    span = max(1, int(round(window * 0.1 / step)))
+    density = np.convolve(bit, np.ones(span) / span, mode="same") * 300
+    axes[2].plot(time, density, color="C2")
+    axes[2].set_ylabel("FS x mean(bit)\nover 10 us, mV")
+    axes[2].set_xlabel("time, us")
+    fig.suptitle(f"whole modulator on transistors (schematic): {folder.relative_to(ROOT)}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+
+
+def loop_gain(folder, out):
+    fig, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for name in ["int1_p1", "int1_p2", "int2_p1", "int2_p2"]:
+        path = folder / f"lg_{name}.dat"
+        data = read(path)
+        freq, gain = list(data.values())
+        axes[0].semilogx(freq.real, 20 * np.log10(np.abs(gain)), label=name)
+        axes[1].semilogx(freq.real, np.degrees(np.unwrap(np.angle(gain))), label=name)
+    axes[0].axhline(0, color="k", lw=0.5)
+    axes[0].set_ylabel("loop gain, dB")
+    axes[1].set_ylabel("phase, deg")
+    axes[1].set_xlabel("frequency, Hz")
+    axes[0].legend(fontsize=8)
+    fig.suptitle(f"integrator loop gains (schematic): {folder.relative_to(ROOT)}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+
+
+def noise(folder, out):
+    data = read(folder / "noise_in.dat")
+    freq, density = list(data.values())
+    fig, axis = plt.subplots(figsize=(7, 3.5))
+    axis.loglog(freq, density * 1e9)
+    axis.axvline(78125, color="k", lw=0.5)
+    axis.set_xlabel("frequency, Hz")
+    axis.set_ylabel("OTA input noise, nV/rtHz")
+    fig.suptitle(f"first integrator, integrating phase (schematic): {folder.relative_to(ROOT)}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+
+
+def main():
+    jobs = [
+        (dc_run, RUNS / "caelum.sim.dc/spec/dc/tt", ROOT / "docs/dc_tt.png"),
+        (loop_gain, RUNS / "caelum.sim.loop/spec/loop/tt", ROOT / "docs/loop_tt.png"),
+        (noise, RUNS / "caelum.sim.noise/spec/noise/tt", ROOT / "docs/noise_tt.png"),
+    ]
+    missing = [str(folder) for _, folder, _ in jobs if not folder.is_dir()]
+    if missing:
+        print("error: no run folder " + ", ".join(missing), file=sys.stderr)
+        return 1
+    for job, folder, out in jobs:
+        job(folder, out)
+        print(f"wrote {out.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
