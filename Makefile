@@ -16,7 +16,8 @@ tools:
 build: tools $(NETLISTS)
 
 # xschem needs its user folder, which an empty HOME lacks
-build/xschem/%.spice: design/%.sch design/%.sym
+# a parent netlist carries copies of its children, so any schematic remakes them all
+build/xschem/%.spice: design/%.sch $(wildcard design/*.sch design/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<

@@ -14,19 +14,25 @@ vstep d2 d1 pulse({vos+od} {vos-od} 95n 1n 1n 99n 200n)
 bsp srcp 0 v=0.9+0.5*v(d2)
 bsn srcn 0 v=0.9-0.5*v(d2)
 
-* int2 output as the source: about 1 kohm, Cl2 + Cf2 about 1 pF
-rsp srcp inp 1k
-rsn srcn inn 1k
-cinp inp 0 1p
-cinn inn 0 1p
+* y2 as the source: cf2 + cl2, 1.8 pF a side. int2 drives it in p2 (about 2 kohm closed loop)
+* and holds it in p1 through its open-loop output resistance, so the strobe's kick stays on it
+vdrive drive 0 pulse(1 0 18n 0.2n 0.2n 54n 100n)
+bdp srcp inp i=(v(srcp) - v(inp)) * (1/1meg + v(drive)/2k)
+bdn srcn inn i=(v(srcn) - v(inn)) * (1/1meg + v(drive)/2k)
+cinp inp 0 1.8p
+cinn inn 0 1.8p
 
-xdut vdd 0 inp inn strobe q qb comparator
+* comparator supply on its own, for its current
+vidd vdd vddc 0
+xdut vddc 0 inp inn strobe q qb comparator
 
 * decimator's first flop on the bit line
 xff 0 q 0 0 vdd vdd qff sky130_fd_sc_hd__dfxtp_1
 
 .ic v(q)=0 v(qb)={vdd}
-.save v(q) v(inp) v(inn) v(d2) v(strobe) v(vdd)
+* the decision turns on mV at the latch: default reltol (1e-3 of 1.7 V) moves it by about 1 mV
+.option reltol=1e-5
+.save v(q) v(inp) v(inn) v(d2) v(strobe) v(vdd) i(vidd)
 
 .control
 set noaskquit
@@ -104,5 +110,8 @@ end
 let kickback_cm_mv = 500 * kickback_cm_mv
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_cm_mv = $&kickback_cm_mv"
+meas tran iavg avg i(vidd) from=120n to=520n
+let idd_ua = 1e6 * iavg
+echo "idd_ua = $&idd_ua"
 .endc
 .end

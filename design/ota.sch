@@ -45,12 +45,12 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=ibp}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=vbcm}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdd}
 T {10 uA into the sink diode} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MCD L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=MCD L=3 W=3.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 lab=vbcm}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbcm}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
-T {1/20 of a sink, gives vbcm} 2040 40 0 0 0.2 0.2 {}
+T {about 1/19 of a sink: squares the diode against the sink at 0.28 V drain} 2040 40 0 0 0.2 0.2 {}
 T {input pairs} -60 190 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN1 L=0.5 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l25 lab=fpn}
@@ -101,42 +101,42 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=vbs}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=fpn}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=vdd}
 T {250 uA, std vt and 540 um2 for offset} 440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MCPP L=0.35 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MCPP L=0.42 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l57 lab=fpp}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=gpp}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l59 lab=outp}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l60 lab=vdd}
-T {short: fold node pole above 1 GHz} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MCPN L=0.35 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L 0.42 W 200: low vsg leaves the p booster headroom at ss_cold, ro at ff_hot} 840 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MCPN L=0.42 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l61 lab=fpn}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=gpn}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l63 lab=outn}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 lab=vdd}
-T {short: fold node pole above 1 GHz} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=MCNP L=0.35 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {L 0.42 W 200: low vsg leaves the p booster headroom at ss_cold, ro at ff_hot} 1240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=MCNP L=0.35 W=90 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l65 lab=outp}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 lab=gnp}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l67 lab=fnp}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l68 lab=vss}
 T {short: fold node pole above 1 GHz} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MCNN L=0.35 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MCNN L=0.35 W=90 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l69 lab=outn}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=gnn}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l71 lab=fnn}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l72 lab=vss}
 T {short: fold node pole above 1 GHz} 2040 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MKP L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 600 0 0 {name=MKP L=3 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l73 lab=fnp}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l74 lab=cmc}
 C {devices/lab_pin.sym} 2420 630 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l76 lab=vss}
-T {200 uA on cmc, 160 um2 for offset} 2440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MKN L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {200 uA on cmc, lvt L 3: low gm for noise, 180 um2 for offset} 2440 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 600 0 0 {name=MKN L=3 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l77 lab=fnn}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l78 lab=cmc}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l80 lab=vss}
-T {200 uA on cmc, 160 um2 for offset} 2840 640 0 0 0.2 0.2 {}
+T {200 uA on cmc, lvt L 3: low gm for noise, 180 um2 for offset} 2840 640 0 0 0.2 0.2 {}
 T {booster references: fold node targets tracking the source and sink overdrive} -60 790 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MRN0 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l81 lab=vdd}
@@ -192,30 +192,30 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l114 lab=ibp}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l115 lab=bntp}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l116 lab=vdd}
-T {40 uA, booster ugf 250-310 MHz} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MBN1p L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {40 uA, booster crossover 170-290 MHz} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MBN1p L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l117 lab=bntp}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l118 lab=vrn}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l119 lab=bndp}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l120 lab=vdd}
 T {std vt: output reaches the cascode gate} 440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MBN2p L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MBN2p L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l121 lab=bntp}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l122 lab=fnp}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l123 lab=gnbp}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l124 lab=vdd}
-T {senses the fold node} 840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MBN3p L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {senses the fold node; L 0.5: 55 deg, no noise peak} 840 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MBN3p L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l125 lab=bndp}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l126 lab=bndp}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MBN4p L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MBN4p L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l129 lab=gnbp}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l130 lab=bndp}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l132 lab=vss}
-T {small: mirror pole above the booster ugf} 1640 1240 0 0 0.2 0.2 {}
+T {small lvt: mirror pole above the booster ugf} 1640 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=RGNp W=2.85 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1170 0 1 {name=l133 lab=gnbp}
 C {devices/lab_pin.sym} 2000 1230 0 1 {name=l134 lab=gnp}
@@ -227,30 +227,30 @@ C {devices/lab_pin.sym} 20 1470 0 1 {name=l136 lab=vdd}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l137 lab=ibp}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l138 lab=bntn}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l139 lab=vdd}
-T {40 uA, booster ugf 250-310 MHz} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MBN1n L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {40 uA, booster crossover 170-290 MHz} 40 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MBN1n L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1470 0 1 {name=l140 lab=bntn}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l141 lab=vrn}
 C {devices/lab_pin.sym} 420 1530 0 1 {name=l142 lab=bndn}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=l143 lab=vdd}
 T {std vt: output reaches the cascode gate} 440 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MBN2n L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MBN2n L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1470 0 1 {name=l144 lab=bntn}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l145 lab=fnn}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l146 lab=gnbn}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l147 lab=vdd}
-T {senses the fold node} 840 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MBN3n L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {senses the fold node; L 0.5: 55 deg, no noise peak} 840 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=MBN3n L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=l148 lab=bndn}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l149 lab=bndn}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l150 lab=vss}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l151 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MBN4n L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1500 0 0 {name=MBN4n L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1470 0 1 {name=l152 lab=gnbn}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l153 lab=bndn}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l154 lab=vss}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l155 lab=vss}
-T {small: mirror pole above the booster ugf} 1640 1540 0 0 0.2 0.2 {}
+T {small lvt: mirror pole above the booster ugf} 1640 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1500 0 0 {name=RGNn W=2.85 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1470 0 1 {name=l156 lab=gnbn}
 C {devices/lab_pin.sym} 2000 1530 0 1 {name=l157 lab=gnn}
@@ -263,17 +263,17 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l160 lab=ibn}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l162 lab=vss}
 T {40 uA} 40 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MBP1p L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MBP1p L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1770 0 1 {name=l163 lab=bpdp}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l164 lab=vrp}
 C {devices/lab_pin.sym} 420 1830 0 1 {name=l165 lab=bptp}
 C {devices/lab_pin.sym} 420 1800 0 1 {name=l166 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MBP2p L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MBP2p L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 0 1 {name=l167 lab=gpbp}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l168 lab=fpp}
 C {devices/lab_pin.sym} 820 1830 0 1 {name=l169 lab=bptp}
 C {devices/lab_pin.sym} 820 1800 0 1 {name=l170 lab=vss}
-T {senses the fold node} 840 1840 0 0 0.2 0.2 {}
+T {senses the fold node; L 0.5: 55 deg, no noise peak} 840 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MBP3p L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 1 {name=l171 lab=vdd}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l172 lab=bpdp}
@@ -297,17 +297,17 @@ C {devices/lab_pin.sym} -20 2100 0 0 {name=l183 lab=ibn}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l184 lab=vss}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l185 lab=vss}
 T {40 uA} 40 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MBP1n L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MBP1n L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2070 0 1 {name=l186 lab=bpdn}
 C {devices/lab_pin.sym} 380 2100 0 0 {name=l187 lab=vrp}
 C {devices/lab_pin.sym} 420 2130 0 1 {name=l188 lab=bptn}
 C {devices/lab_pin.sym} 420 2100 0 1 {name=l189 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=MBP2n L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=MBP2n L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2070 0 1 {name=l190 lab=gpbn}
 C {devices/lab_pin.sym} 780 2100 0 0 {name=l191 lab=fpn}
 C {devices/lab_pin.sym} 820 2130 0 1 {name=l192 lab=bptn}
 C {devices/lab_pin.sym} 820 2100 0 1 {name=l193 lab=vss}
-T {senses the fold node} 840 2140 0 0 0.2 0.2 {}
+T {senses the fold node; L 0.5: 55 deg, no noise peak} 840 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2100 0 0 {name=MBP3n L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2070 0 1 {name=l194 lab=vdd}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l195 lab=bpdn}

@@ -74,8 +74,9 @@ The state of each case in the current design is kept in ``docs/review.md``.
      - The noise plan did not close at 125 C, and a plain in-band .noise reads the sampled white noise
        of the OTA about 14 times low in power.
      - medium
-     - The noise script folds the OTA's density, integrated to ten times the closed-loop bandwidth,
-       by the oversampling ratio; plan 16 uV at 125 C.
+     - The noise script folds the OTA's output density above the band, weighted by the closed-loop
+       response and swept to 10 GHz, by the oversampling ratio, and fails unless the weighted density
+       has fallen 20 dB by the sweep's end; plan 16 uV at 125 C.
      - noise row; noise script tests
    * - R11
      - Seventeen whole-modulator transients, and a model bench that reran the transistor DC deck at

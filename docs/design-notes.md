@@ -24,6 +24,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
 5. **Start-up row missed at tt: err_end_mv 20.1.** Both common modes settle by about 2 us after
    the ramp, but int2's output common mode is knocked down by the comparator's common-mode kickback
    (kickback_cm_mv 23 at tt on the comp bench) at every strobe, to 0.880 V against 0.900 V.
+   Fix: the comparator's preamp (entry 9); startup at tt then 2.51 us with 13.1 mV at the end.
 6. **OTA-side switch Ron 559 ohm at ss_cold** (switches bench, 0.7-1.0 V, row ron_ota <= 500): the
    PMOS was sized for 0.8 V, but vcmi came out at 0.98 V, where the NMOS is weak. Fix: PMOS 36 um
    (was 24), dummy 18 um: 401 ohm at ss_cold.
@@ -36,3 +37,38 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    forced off, the bench's ideal 10 uA pushed ibias far above vdd. Fix: a clamp diode on ibias in
    the bench, standing for the reference's own limit at vdd. Its first figures were void because
    values of the first run do not survive `reset`; they are kept in `set` variables.
+9. **Comparator common-mode kickback 23 mV on y2** (comp, tt; knocked int2's output common mode
+   to 0.880 V in startup). The strongarm's input pair sat on y2 and its channel charge came and went
+   with each strobe. Fix: a static lvt pair with 60 kohm poly loads in front of a smaller strongarm;
+   its pair stays on, so the strobe moves no channel charge on the input. The bench now drives the
+   inputs as int2 does: 1.8 pF a side, 2 kohm in p2, held open in p1. Common-mode kick 0.71-1.17 mV,
+   differential 0.05-0.12 mV over the four corners.
+10. **A tt mismatch sample gave no decision time** (comp, tt sample 8): at the measured offset +-1 mV
+   the output did not toggle. The threshold moved by about 1 mV with the time step: at ngspice's
+   default reltol (1e-3, about 1.7 mV on the latch nodes) the millivolt imbalance at the latch is
+   not resolved. Fix: `.option reltol=1e-5` in the comp bench; the threshold then agrees at 0.05
+   and 0.02 ns steps. The modulator benches still run at the default and share the error.
+11. **Comparator offset sigma 8 mV** (comp, tt, 20 samples): the preamp gained only 2.4, and the
+   0.6 um2 strongarm pair with its minimum-length latch dominated. Fix: loads 20 k to 60 k (gain 8,
+   pl/pr 1.30-1.36 V), preamp pair 8 to 16 um2, strongarm pair 0.6 to 2 um2: sigma 2.2 mV.
+12. **q glitched near threshold** (comp, tt, fine ramp: rise and fall 0.3 ns apart) when the latch
+   devices went to L = 0.3 um for matching: the slower latch let ol and or fall together past both
+   buffers' thresholds. Fix: the latch stays at minimum length.
+13. **OTA noise 24.6 uV at ss_hot, pm_boost 46.5 deg at tt** (noise, loop). Per-device .noise of int1
+   at ss_hot: the four gain boosters made about 40% of the output noise above the band, peaking near
+   300 MHz where their loops had 46 deg; the cmc sinks (std vt, gm/Id 12) another 19%. Fix: booster
+   inputs L 0.5 (was 1), booster mirrors lvt, sinks lvt L 3 W 60 (lower gm): 20.0 uV at ss_hot,
+   22.1 uV at ff_hot, boosters 55-69 deg at every corner.
+14. **OTA gain 74.8 dB at ss_cold** (ota_dc) after that change, with the cascodes lengthened to
+   L 0.5 W 140 and the sources cut to W 240. The p booster's output device (nfet, source about
+   0.57 V) then had 0.14 V of drain at ss_cold, as the longer p cascode needed more vsg below the
+   fold node; and the sources ran 0.07 V above vdsat. Fix: p cascodes L 0.42 W 200, sources back
+   to W 360: 83.1-83.3 dB at ss_cold, ss_hot and ff_hot, 87.9 dB at tt.
+15. **Output common mode 6.1 mV off vcm at ss_cold** (cmfb) with the lvt L 3 sinks: their lower
+   gm/Id turns the mirror's drain-voltage error (sink 0.28 V, vbcm diode 0.75 V) into a larger cmc
+   offset. Fix: the vbcm diode W 3.15 (1/19 of a sink): at most 3.2 mV at every corner.
+16. **int1_core's netlist carries a stale copy of the ota.** xschem writes the ota subcircuit into
+   build/xschem/int1_core.spice, and make remakes that file only when int1_core.sch changes, so
+   ota_dc (which reaches the ota through int1_core) kept simulating an older ota, and decks naming
+   both cells got two definitions. Fix: every netlist depends on every schematic and symbol in design/,
+   so a changed child remakes its parents' netlists.
