@@ -1,6 +1,6 @@
 """Writes the datasheet's plots (docs/*.png) from signoff sim run folders.
 
-    python3 docs/plots.py            after `signoff sim signoff/caelum.toml dc --corner tt`, and loop and noise
+    python3 docs/plots.py            after `signoff run signoff/caelum.toml`, from its dc, loop and noise runs at tt
 
 Each plot's title names the run folder it was drawn from. These PNGs are generated: rerun this to
 renew them.
@@ -32,12 +32,12 @@ def dc_run(folder, out):
     axes[1].plot(time, data["y2"], lw=0.5, label="y2")
     axes[1].set_ylabel("states, V")
     axes[1].legend(loc="upper right", fontsize=8)
-    window = 100
-    bit = (data["bit"] > 0.9).astype(float) * 2 - 1
-    step = np.median(np.diff(time))
-    span = max(1, int(round(window * 0.1 / step)))
-    density = np.convolve(bit, np.ones(span) / span, mode="same") * 300
-    axes[2].plot(time, density, color="C2")
+    # the transient's steps are uneven: take the bit on a 1 ns grid, then a 10 us running mean
+    grid = np.arange(time[0], time[-1], 1e-3)
+    bit = (np.interp(grid, time, data["bit"]) > 0.9).astype(float) * 2 - 1
+    span = 10000
+    density = np.convolve(bit, np.ones(span) / span, mode="valid") * 300
+    axes[2].plot(grid[span - 1:], density, color="C2")
     axes[2].set_ylabel("FS x mean(bit)\nover 10 us, mV")
     axes[2].set_xlabel("time, us")
     fig.suptitle(f"whole modulator on transistors (schematic): {folder.relative_to(ROOT)}", fontsize=8)
@@ -71,6 +71,8 @@ def noise(folder, out):
     fig, axis = plt.subplots(figsize=(7, 3.5))
     axis.loglog(freq, density * 1e9)
     axis.axvline(78125, color="k", lw=0.5)
+    # above the loop's bandwidth the input-referred density is output noise over a falling gain
+    axis.set_xlim(10, 1e7)
     axis.set_xlabel("frequency, Hz")
     axis.set_ylabel("OTA input noise, nV/rtHz")
     fig.suptitle(f"first integrator, integrating phase (schematic): {folder.relative_to(ROOT)}", fontsize=8)
@@ -81,9 +83,9 @@ def noise(folder, out):
 
 def main():
     jobs = [
-        (dc_run, RUNS / "caelum.sim.dc/spec/dc/tt", ROOT / "docs/dc_tt.png"),
-        (loop_gain, RUNS / "caelum.sim.loop/spec/loop/tt", ROOT / "docs/loop_tt.png"),
-        (noise, RUNS / "caelum.sim.noise/spec/noise/tt", ROOT / "docs/noise_tt.png"),
+        (dc_run, RUNS / "caelum/spec/dc/tt", ROOT / "docs/dc_tt.png"),
+        (loop_gain, RUNS / "caelum/spec/loop/tt", ROOT / "docs/loop_tt.png"),
+        (noise, RUNS / "caelum/spec/noise/tt", ROOT / "docs/noise_tt.png"),
     ]
     missing = [str(folder) for _, folder, _ in jobs if not folder.is_dir()]
     if missing:
