@@ -82,7 +82,7 @@ def test_density_behind_a_notch_is_weighted_down():
 
 
 def test_output_noise_not_rolled_off_fails():
-    flat = np.full_like(FREQ, 2.5 + 0j)
+    flat = np.full(FREQ.shape, 2.5 + 0j)
     flat[-10:] = 2.5 / 5
     with pytest.raises(noise.MeasureError):
         noise.folded_power(FREQ, np.full_like(FREQ, 1e-8), (FREQ, flat))

@@ -49,8 +49,9 @@ resistors and capacitors high at ss and low at ff. The run's folders are under
 | SNDR at -6 dBFS, stability to -3 dBFS | on the model | not built yet | | | | |
 
 The dc deck (the whole modulator through start-up, then 144 cycles at +150 mV and 144 at -150 mV)
-took 260 s at ss_hot on one thread, in the same sign-off run with eight runs sharing eight cores
-(budget 8 minutes). CI_TIME_LINE
+took 290 s at ss_hot on one thread, in the sign-off run of `.ci/run` on a clean clone, with eight
+runs sharing eight cores (budget 8 minutes). That whole CI run, from the netlists through the
+script tests, `signoff run` and its planted fault, took 655 s on 8 cores (aim 30 minutes).
 
 Block figures of the same run, and the project's own rows, are in the datasheet
 ([docs/datasheet.md](docs/datasheet.md)); what is not met or not built yet is in `signoff/pending`.

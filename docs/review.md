@@ -17,7 +17,7 @@ otherwise. Nothing is drawn yet.
 | R8 | vcmi from the biasgen replica; ota_dc.tail_headroom_mv (pairs_on) | met: 243 mV at ss_cold (vcmi 0.843 V there) |
 | R9 | every analog switch an LVT gate; switches bench (ron_in, ron_ota rows) and dc at ss_cold | met: ron_in 169 ohm, ron_ota 401 ohm at ss_cold; dc at ss_cold 0.0064% FS |
 | R10 | noise bench and meas/noise.py (folded OTA noise weighted by the closed loop, swept to 10 GHz; tests in tests/test_noise.py) | met: 15.2-22.1 uV, worst at ff_hot (20.0 at ss_hot) |
-| R11 | the dc deck's run time at ss_hot, one thread (README benchmark) | met: 260 s at ss_hot, one thread, with eight runs sharing eight cores |
+| R11 | the dc deck's run time at ss_hot, one thread (README benchmark) | met: 290 s at ss_hot, one thread, with eight runs sharing eight cores (CI run) |
 | R12 | the model's planted fault (resonator uncrossed) | waits for the model (pending: fault_resonator) |
 | C1 | settle bench: final value from the same step with p2 stretched to 1 us; settle_step row (390-410 mV); tests for a slow tail, no step and a half step | fixed: settle_step 399.7-402.0 mV and settle 20.7-27.9 ns over the four corners |
 | C2 | loop bench: the four booster loops and both CM loops of each integrator, in both phases, at every corner; pm_boost and pm_cm rows (45 deg) | fixed: pm_boost 55.3-57.0 deg, pm_cm 89.1-90.2 deg over the four corners |
