@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the
-plan. Each case below was worked through by hand or with a difference-equation run, and the plan was
-fixed where it held. A second round read the plan against the specification again (cases C1 and C2).
+The review of the plan came before any circuit existed and worked from the specification and the
+plan alone. Each case below was worked through by hand or with a difference-equation run, and the
+plan was fixed where it held. A second round read the plan against the specification again (cases
+C1 and C2); each of its cases was then run on the schematic, as the state in the review table says.
 The state of each case in the current design is kept in ``docs/review.md``.
 
 .. list-table::
