@@ -202,10 +202,9 @@ xrr rr 0 vss sky130_fd_pr__res_high_po W=2.85 L=0.5 mult=1
 
 
 .control
+* the margins are taken from these files by meas.loopgain
 set wr_singlescale
 set wr_vecnames
-let pm1_deg = 1000
-let pm2_deg = 1000
 alterparam ph2=1
 reset
 * int1 in p2: voltage run, then current run
@@ -225,16 +224,6 @@ let idrv = (i(vm1n) - i(vm1p)) / 2
 let ti = -idrv / (idrv + 1)
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_int1_p2.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop int1 p2 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
-if pm < pm1_deg
-  let pm1_deg = pm
-end
 * int2 in p2: voltage run, then current run
 alter @vm2p[acmag] = 1
 alter @vm2n[acmag] = 1
@@ -252,16 +241,6 @@ let idrv = (i(vm2n) - i(vm2p)) / 2
 let ti = -idrv / (idrv + 1)
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_int2_p2.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop int2 p2 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
-if pm < pm2_deg
-  let pm2_deg = pm
-end
 * boost_n_int1 in p2: voltage run, then current run
 alter @ibvn1[acmag] = 1
 ac dec 20 10k 10g
@@ -276,13 +255,6 @@ let iload = (v(xo1.gnbp) - v(xo1.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int1_p2.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop boost_n_int1 p2 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
 * boost_p_int1 in p2: voltage run, then current run
 alter @ibvp1[acmag] = 1
 ac dec 20 10k 10g
@@ -297,13 +269,6 @@ let iload = (v(xo1.gpbp) - v(xo1.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int1_p2.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop boost_p_int1 p2 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
 * boost_n_int2 in p2: voltage run, then current run
 alter @ibvn2[acmag] = 1
 ac dec 20 10k 10g
@@ -318,13 +283,6 @@ let iload = (v(xo2.gnbp) - v(xo2.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int2_p2.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop boost_n_int2 p2 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
 * boost_p_int2 in p2: voltage run, then current run
 alter @ibvp2[acmag] = 1
 ac dec 20 10k 10g
@@ -339,13 +297,6 @@ let iload = (v(xo2.gpbp) - v(xo2.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int2_p2.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop boost_p_int2 p2 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
 * cm_int1 in p2: voltage run, then current run
 alter @vc1[acmag] = 1
 ac dec 20 10k 10g
@@ -359,13 +310,6 @@ let idrv = -i(vc1)
 let ti = -idrv / (idrv + 1)
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_cm_int1_p2.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop cm_int1 p2 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
 * cm_int2 in p2: voltage run, then current run
 alter @vc2[acmag] = 1
 ac dec 20 10k 10g
@@ -379,13 +323,6 @@ let idrv = -i(vc2)
 let ti = -idrv / (idrv + 1)
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_cm_int2_p2.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop cm_int2 p2 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
 alterparam ph2=0
 reset
 * int1 in p1: voltage run, then current run
@@ -405,16 +342,6 @@ let idrv = (i(vm1n) - i(vm1p)) / 2
 let ti = -idrv / (idrv + 1)
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_int1_p1.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop int1 p1 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
-if pm < pm1_deg
-  let pm1_deg = pm
-end
 * int2 in p1: voltage run, then current run
 alter @vm2p[acmag] = 1
 alter @vm2n[acmag] = 1
@@ -432,16 +359,6 @@ let idrv = (i(vm2n) - i(vm2p)) / 2
 let ti = -idrv / (idrv + 1)
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_int2_p1.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop int2 p1 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
-if pm < pm2_deg
-  let pm2_deg = pm
-end
 * boost_n_int1 in p1: voltage run, then current run
 alter @ibvn1[acmag] = 1
 ac dec 20 10k 10g
@@ -456,13 +373,6 @@ let iload = (v(xo1.gnbp) - v(xo1.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int1_p1.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop boost_n_int1 p1 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
 * boost_p_int1 in p1: voltage run, then current run
 alter @ibvp1[acmag] = 1
 ac dec 20 10k 10g
@@ -477,13 +387,6 @@ let iload = (v(xo1.gpbp) - v(xo1.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int1_p1.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop boost_p_int1 p1 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
 * boost_n_int2 in p1: voltage run, then current run
 alter @ibvn2[acmag] = 1
 ac dec 20 10k 10g
@@ -498,13 +401,6 @@ let iload = (v(xo2.gnbp) - v(xo2.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int2_p1.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop boost_n_int2 p1 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
 * boost_p_int2 in p1: voltage run, then current run
 alter @ibvp2[acmag] = 1
 ac dec 20 10k 10g
@@ -519,13 +415,6 @@ let iload = (v(xo2.gpbp) - v(xo2.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int2_p1.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop boost_p_int2 p1 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
 * cm_int1 in p1: voltage run, then current run
 alter @vc1[acmag] = 1
 ac dec 20 10k 10g
@@ -539,13 +428,6 @@ let idrv = -i(vc1)
 let ti = -idrv / (idrv + 1)
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_cm_int1_p1.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop cm_int1 p1 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
 * cm_int2 in p1: voltage run, then current run
 alter @vc2[acmag] = 1
 ac dec 20 10k 10g
@@ -559,14 +441,5 @@ let idrv = -i(vc2)
 let ti = -idrv / (idrv + 1)
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_cm_int2_p1.dat t
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm = 180 + phu
-let g0 = tdb[0]
-echo "loop cm_int2 p1 a0_db $&g0 fu_hz $&fu pm_deg $&pm"
-echo "pm1_deg = $&pm1_deg"
-echo "pm2_deg = $&pm2_deg"
 .endc
 .end

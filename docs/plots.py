@@ -1,4 +1,4 @@
-"""Writes the datasheet's plots (docs/*.png) from signoff sim run folders.
+"""Writes the datasheet's plots (docs/*.png) from the sign-off run's folders.
 
     python3 docs/plots.py            after `signoff run signoff/caelum.toml`, from its dc, loop and noise runs at tt
 

@@ -10,24 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.wave import MeasureError, column, figure, read, run_dir
-
-
-def falls(time, level):
-    threshold = 0.5 * (np.max(level) + np.min(level))
-    if np.max(level) - np.min(level) < 0.5:
-        raise MeasureError("the sampling phase does not switch")
-    high = level > threshold
-    found = []
-    for index in np.nonzero(high[:-1] & ~high[1:])[0]:
-        share = (threshold - level[index]) / (level[index + 1] - level[index])
-        found.append(time[index] + share * (time[index + 1] - time[index]))
-    return np.array(found)
+from meas.wave import MeasureError, column, crossings, figure, read, run_dir
 
 
 def estimate(time, phase, bit, y1, y2, start, cycles, a1, g, fs, before=1e-9):
     """The DC input of the window of `cycles` cycles whose first sampling phase ends after `start`."""
-    edges = falls(time, phase)
+    if np.max(phase) - np.min(phase) < 0.5:
+        raise MeasureError("the sampling phase does not switch")
+    edges = crossings(time, phase)[1]
     edges = edges[edges > start]
     if len(edges) < cycles + 1:
         raise MeasureError(f"only {len(edges)} sampling phases end after {start * 1e6:.3f} us, {cycles + 1} needed")

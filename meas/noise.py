@@ -23,6 +23,11 @@ BAND = (10.0, 78125.0)
 REFERENCE = 10e3
 
 
+def log_interp(at, freq, values):
+    """Values interpolated linearly in log-log between the points of freq."""
+    return np.exp(np.interp(np.log(at), np.log(freq), np.log(values)))
+
+
 def integrate(freq, density, low, high):
     """Integral of density squared from low to high, on the file's grid (log-linear between points)."""
     if low >= high:
@@ -30,8 +35,7 @@ def integrate(freq, density, low, high):
     grid = np.unique(np.concatenate([[low, high], freq[(freq > low) & (freq < high)]]))
     if grid[0] < freq[0] * 0.999 or grid[-1] > freq[-1] * 1.001:
         raise MeasureError(f"the noise sweep {freq[0]:.3g}-{freq[-1]:.3g} Hz does not span {low:.3g}-{high:.3g} Hz")
-    power = np.exp(np.interp(np.log(grid), np.log(freq), np.log(density**2)))
-    return float(np.trapezoid(power, grid))
+    return float(np.trapezoid(log_interp(grid, freq, density**2), grid))
 
 
 def bandwidth(freq, transfer):
@@ -39,7 +43,7 @@ def bandwidth(freq, transfer):
     magnitude = np.abs(transfer)
     if not freq[0] < REFERENCE < freq[-1]:
         raise MeasureError(f"the closed-loop sweep does not reach {REFERENCE:g} Hz")
-    reference = float(np.exp(np.interp(math.log(REFERENCE), np.log(freq), np.log(magnitude))))
+    reference = float(log_interp(REFERENCE, freq, magnitude))
     above = np.nonzero((freq > REFERENCE) & (magnitude < reference / math.sqrt(2)))[0]
     if not len(above):
         raise MeasureError("the closed loop does not roll off within the sweep")
@@ -55,10 +59,10 @@ def folded_power(freq, density, closed_loop):
     magnitude = np.abs(transfer)
     if cl_freq[0] > BAND[1] or cl_freq[-1] < freq[-1] * 0.999:
         raise MeasureError("the closed-loop sweep does not span the noise sweep above the band")
-    reference = float(np.exp(np.interp(math.log(REFERENCE), np.log(cl_freq), np.log(magnitude))))
+    reference = float(log_interp(REFERENCE, cl_freq, magnitude))
     grid = np.unique(np.concatenate([[BAND[1]], freq[freq > BAND[1]]]))
-    weight = np.exp(np.interp(np.log(grid), np.log(cl_freq), np.log(magnitude))) / reference
-    power = np.exp(np.interp(np.log(grid), np.log(freq), np.log(density**2))) * weight**2
+    weight = log_interp(grid, cl_freq, magnitude) / reference
+    power = log_interp(grid, freq, density**2) * weight**2
     if power[-1] > 0.01 * power.max():
         raise MeasureError("the output noise has not fallen by 20 dB at the end of the sweep")
     return float(np.trapezoid(power, grid))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.wave import MeasureError, column, figure, read, run_dir
+from meas.wave import MeasureError, column, crossings, figure, read, run_dir
 
 STEP = 0.4
 BAND = 0.0005 * STEP
@@ -18,20 +18,12 @@ STEP_TOLERANCE = 0.025
 
 def pulses(time, level):
     """(rise, fall) times of each whole high pulse, by the half-swing threshold."""
-    threshold = 0.5 * (np.max(level) + np.min(level))
-    high = level > threshold
-    rises = np.nonzero(~high[:-1] & high[1:])[0]
-    falls = np.nonzero(high[:-1] & ~high[1:])[0]
-
-    def crossing(index):
-        share = (threshold - level[index]) / (level[index + 1] - level[index])
-        return time[index] + share * (time[index + 1] - time[index])
-
+    rises, falls = crossings(time, level)
     found = []
     for rise in rises:
         later = falls[falls > rise]
         if len(later):
-            found.append((crossing(rise), crossing(later[0])))
+            found.append((rise, later[0]))
     return found
 
 

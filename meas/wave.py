@@ -72,5 +72,17 @@ def log_value(text, name):
     return value
 
 
+def crossings(time, level):
+    """Rising and falling crossings of the half-swing threshold, each placed by linear interpolation."""
+    threshold = 0.5 * (np.max(level) + np.min(level))
+    high = level > threshold
+
+    def place(indices):
+        share = (threshold - level[indices]) / (level[indices + 1] - level[indices])
+        return time[indices] + share * (time[indices + 1] - time[indices])
+
+    return place(np.nonzero(~high[:-1] & high[1:])[0]), place(np.nonzero(high[:-1] & ~high[1:])[0])
+
+
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
