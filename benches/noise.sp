@@ -138,7 +138,7 @@ ldc1p d1p s1p 1e15
 ldc1n d1n s1n 1e15
 
 * cs1 of one side, read by an ac current probe on its bottom plate
-xcs vdd vss csum csn cso1 cso2 csc csv csibn csibp csum csn csbp csbn csgp csgn int1_core
+xcs vdd vss csum csn cso1 cso2 csc csv csibn csibp csum csn csbp csbn csgp csgn csum csn cso1 cso2 int1_core
 icsn vdd csibn 10u
 icsp csibp 0 10u
 vcsc csc 0 0.75

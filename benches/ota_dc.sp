@@ -16,7 +16,7 @@ xdn2 ibn2 ibn2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1
 xdp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2
 
 * int1 in its integrating-phase load: cs1 bottom plates on the references, cg on vcm
-xdut vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn int1_core
+xdut vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn sump sumn outp outn int1_core
 * cs1 and cg top plates joined to the summing nodes through the p2 switch's on resistance
 rstp stp sump 300
 rstn stn sumn 300

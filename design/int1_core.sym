@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -110 60 -110 {}
-L 4 -60 230 60 230 {}
-L 4 -60 -110 -60 230 {}
-L 4 60 -110 60 230 {}
+L 4 -60 310 60 310 {}
+L 4 -60 -110 -60 310 {}
+L 4 60 -110 60 310 {}
 B 5 -82.5 -102.5 -77.5 -97.5 {name=vdd dir=inout}
 L 4 -80 -100 -60 -100 {}
 T {vdd} -55 -106 0 0 0.2 0.2 {}
@@ -59,5 +59,17 @@ T {gbp} -55 174 0 0 0.2 0.2 {}
 B 5 -82.5 197.5 -77.5 202.5 {name=gbn dir=inout}
 L 4 -80 200 -60 200 {}
 T {gbn} -55 194 0 0 0.2 0.2 {}
-T {@symname} -40 240 0 0 0.25 0.25 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=osump dir=inout}
+L 4 -80 220 -60 220 {}
+T {osump} -55 214 0 0 0.2 0.2 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=osumn dir=inout}
+L 4 -80 240 -60 240 {}
+T {osumn} -55 234 0 0 0.2 0.2 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=ooutp dir=inout}
+L 4 -80 260 -60 260 {}
+T {ooutp} -55 254 0 0 0.2 0.2 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=ooutn dir=inout}
+L 4 -80 280 -60 280 {}
+T {ooutn} -55 274 0 0 0.2 0.2 {}
+T {@symname} -40 320 0 0 0.25 0.25 {}
 T {@name} -40 -130 0 0 0.25 0.25 {}

@@ -3,7 +3,8 @@
 .subckt integrator1 vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn ibn ibp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
 
-xcore vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn int1_core
+* the ota's own pins joined to the plates here; benches break the loop between them
+xcore vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn sump sumn outp outn int1_core
 
 * input sampled on the bottom plates, opened after the top plates
 xinp inp sbp p1d p1db vdd vss tg_in
