@@ -1,10 +1,11 @@
 PYTHON ?= python3
+JOBS ?= 8
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES = $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run build test pytest signoff pending tools clean
+.PHONY: all run build test pytest signoff pending tools crossings dc-sweep clean
 
 all: run
 
@@ -25,6 +26,23 @@ build/xschem/%.spice: design/%.sch $(wildcard design/*.sch design/*.sym)
 
 run: build
 	signoff sim signoff/caelum.toml dc --corner tt --samples 0
+
+# each block's shortest bench at the crossings of crossings/crossings.toml, outside CI;
+# the table lands in build/crossings/spec/table.md
+CROSSINGS = ff_hot_lv,ff_cold,ff_cold_lv,ss_cold_hv,ss_cold_plow,ss_hot_plow,ff_cold_phigh,ff_hot_phigh
+CROSSING_BENCHES = ota_dc loop noise settle clocks switches bias cmfb comp startup dc
+crossings: build
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  -j $(JOBS) --out build/crossings
+	@cat build/crossings/spec/table.md
+
+# dc transfer over the stable range, both signs of each level, outside CI;
+# the table lands in build/dc_sweep/spec/table.md
+DC_LEVELS = 0.0071,0.0233,0.0619,0.1237,0.1873,0.2121
+dc-sweep: build
+	signoff sim signoff/caelum.toml dc --corner tt,ss_hot,ff_hot --samples 0 --at vdc=$(DC_LEVELS) \
+	  -j $(JOBS) --out build/dc_sweep
+	@cat build/dc_sweep/spec/table.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

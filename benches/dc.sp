@@ -2,14 +2,15 @@ caelum_mod dc: start-up, then +150 mV and -150 mV held
 
 .include ../spice/caelum_mod.sp
 
-.param tramp=1u tstart=5u tseg=14.4u tend=33.9u
+* vdc: the held differential input, first positive then negative (make dc-sweep moves it)
+.param tramp=1u tstart=5u tseg=14.4u tend=33.9u vdc=0.15
 
 * supply ramp, then settled by 5 us
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 
 * input: 100 ohm a leg around 0.9 V
-vinp srcp 0 pwl(0 0.9 {tstart} 0.9 {tstart+50n} 0.975 {tstart+tseg} 0.975 {tstart+tseg+50n} 0.825)
-vinn srcn 0 pwl(0 0.9 {tstart} 0.9 {tstart+50n} 0.825 {tstart+tseg} 0.825 {tstart+tseg+50n} 0.975)
+vinp srcp 0 pwl(0 0.9 {tstart} 0.9 {tstart+50n} {0.9+vdc/2} {tstart+tseg} {0.9+vdc/2} {tstart+tseg+50n} {0.9-vdc/2})
+vinn srcn 0 pwl(0 0.9 {tstart} 0.9 {tstart+50n} {0.9-vdc/2} {tstart+tseg} {0.9-vdc/2} {tstart+tseg+50n} {0.9+vdc/2})
 rinp srcp inp 100
 rinn srcn inn 100
 

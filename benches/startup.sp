@@ -1,8 +1,9 @@
-caelum_mod start-up: supply ramp with the clock running
+caelum_mod start-up: from a supply ramp with the clock running, then with a late clock and a late bias current
 
 .include ../spice/caelum_mod.sp
 
-.param tramp=1u tend=7u
+* tclk: clock held low until then; tbias, tbrise: the bias current's arrival and rise
+.param tramp=1u tclk=0 tbias=0 tbrise=1u
 
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 
@@ -16,36 +17,62 @@ vrn refn 0 0.75
 rrp refp vrefp 10
 rrn refn vrefn 10
 
-* the bias reference comes up with the supply: an ideal 10 uA at 0 V supply has nowhere to go
-iib 0 ibias pwl(0 0 {tramp} 10u)
+* bias reference on vdd, its pin clamped near vdd; in the first run it comes up with the supply
+iib vdd ibias pwl(0 0 {tbias+1n} 0 {tbias+1n+tbrise} 10u)
+dib ibias vdd dclamp
+.model dclamp d
+rib vdd ibias 50meg
 
-vclk clks 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+vclk clks 0 pulse(0 {vdd} {tclk} 1n 1n 49n 100n)
 rclk clks clk 50
 
 xdut vdd 0 inp inn vrefp vrefn ibias clk bit caelum_mod
 xff clk bit 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
-.save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vrefp) v(vrefn)
+.save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vrefp) v(vrefn) v(xdut.p1) v(xdut.p2)
 * klu: the whole-modulator transient runs about a quarter faster than with sparse
 .option klu
-.tran 0.5n {tend} 0 2n
 
 .control
-run
+set wr_singlescale
+set wr_vecnames
+* supply ramp, clock running
+tran 0.5n 7u 0 2n
 let target = (v(vrefp) + v(vrefn)) / 2
-let err1 = abs((v(xdut.y1p) + v(xdut.y1n)) / 2 - target)
-let err2 = abs((v(xdut.y2p) + v(xdut.y2n)) / 2 - target)
-let err = err1 * (err1 gt err2) + err2 * (err2 ge err1)
-meas tran err_end max err from=6.5u to=7u
-let err_end_mv = err_end * 1e3
-print err_end_mv
-* t_us only when both common modes end inside the band; otherwise no figure, and the row fails
-if err_end lt 0.02
-  meas tran t_last when err=0.02 fall=last
-  let t_us = (t_last - 1e-6) * 1e6
-  print t_us
-else
-  echo "startup: a common mode is still outside 20 mV at the end of the run"
-end
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let cm1 = (v(xdut.y1p) + v(xdut.y1n)) / 2 - target
+let cm2 = (v(xdut.y2p) + v(xdut.y2n)) / 2 - target
+wrdata startup.dat p1 p2 cm1 cm2
+
+* clock held low for 10 us
+alterparam tclk=10u
+reset
+tran 0.5n 14u 0 2n
+let target = (v(vrefp) + v(vrefn)) / 2
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let cm1 = (v(xdut.y1p) + v(xdut.y1n)) / 2 - target
+let cm2 = (v(xdut.y2p) + v(xdut.y2n)) / 2 - target
+wrdata late_clock.dat p1 p2 cm1 cm2
+meas tran hold1 find cm1 at=9.99u
+meas tran hold2 find cm2 at=9.99u
+let h1 = abs(hold1)
+let h2 = abs(hold2)
+let late_clock_hold_mv = 1e3 * (h1 * (h1 ge h2) + h2 * (h2 gt h1))
+print late_clock_hold_mv
+
+* bias current arriving at 5 us, in 100 ns
+alterparam tclk=0
+alterparam tbias=5u
+alterparam tbrise=100n
+reset
+tran 0.5n 10u 0 2n
+let target = (v(vrefp) + v(vrefn)) / 2
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let cm1 = (v(xdut.y1p) + v(xdut.y1n)) / 2 - target
+let cm2 = (v(xdut.y2p) + v(xdut.y2n)) / 2 - target
+wrdata late_bias.dat p1 p2 cm1 cm2
 .endc
 .end

@@ -1,7 +1,11 @@
 """DC input recovered from the modulator's bit and integrator states, over held windows of a DC run.
 
-For N held cycles, with d = +-1 and the states read at the end of each sampling phase,
-u = FS mean(d) + (y1[N] - y1[0]) / (a1 N) + (g / a1) mean(y2).
+For N held cycles, with d = +-1 and the states read at the end of each sampling phase, the recovered
+input is the bit count corrected by the first integrator's change of state,
+u = FS mean(d) + (y1[N] - y1[0]) / (a1 N), which is what the decimated code carries. The resonator
+feeds -g y2 into the first integrator, so the loop settles where FS mean(d) + (y1[N] - y1[0]) / (a1 N)
++ (g / a1) mean(y2) equals the input: that last term is an error of the recovered input, and is
+printed apart as resonator_pct.
 """
 
 import argparse
@@ -14,7 +18,7 @@ from meas.wave import MeasureError, column, crossings, figure, read, run_dir
 
 
 def estimate(time, phase, bit, y1, y2, start, cycles, a1, g, fs, before=1e-9):
-    """The DC input of the window of `cycles` cycles whose first sampling phase ends after `start`."""
+    """Recovered input, resonator term and phase edges of the `cycles` cycles whose first sampling phase ends after `start`."""
     if np.max(phase) - np.min(phase) < 0.5:
         raise MeasureError("the sampling phase does not switch")
     edges = crossings(time, phase)[1]
@@ -36,7 +40,8 @@ def estimate(time, phase, bit, y1, y2, start, cycles, a1, g, fs, before=1e-9):
     if np.any(np.abs(logic - middle) < 0.25 * swing):
         raise MeasureError("the bit is between levels where it is read")
     decisions = np.where(logic > middle, 1.0, -1.0)
-    return fs * decisions.mean() + (states1[-1] - states1[0]) / (a1 * cycles) + (g / a1) * states2.mean(), edges
+    recovered = fs * decisions.mean() + (states1[-1] - states1[0]) / (a1 * cycles)
+    return recovered, (g / a1) * states2.mean(), edges
 
 
 def main(argv=None):
@@ -49,7 +54,7 @@ def main(argv=None):
     parser.add_argument("--held", type=int, default=128)
     parser.add_argument("--segments", type=int, default=2, help="input segments, back to back")
     parser.add_argument("--a1", type=float, default=0.4)
-    parser.add_argument("--g", type=float, default=2.4e-3)
+    parser.add_argument("--g", type=float, default=2.4e-3, help="resonator coefficient, for resonator_pct only")
     parser.add_argument("--fs", type=float, default=0.3, help="full scale, differential V")
     args = parser.parse_args(argv)
     try:
@@ -57,19 +62,21 @@ def main(argv=None):
         data = read(path)
         time = column(data, "time", path)
         signals = [column(data, name, path) for name in ("p1", "bit", "y1", "y2", "vin")]
-        errors = []
+        errors, resonator = [], []
         for segment in range(args.segments):
             begin = args.start + segment * (args.warmup + args.held) * args.period
             start = begin + args.warmup * args.period
-            found, edges = estimate(time, *signals[:4], start, args.held, args.a1, args.g, args.fs)
+            found, term, edges = estimate(time, *signals[:4], start, args.held, args.a1, args.g, args.fs)
             applied = float(np.mean(np.interp(edges[:-1] - 1e-9, time, signals[4])))
             errors.append(abs(found - applied) / args.fs * 100)
+            resonator.append(term / args.fs * 100)
             figure(f"u{segment}_mv", found * 1e3, 6)
             figure(f"vin{segment}_mv", applied * 1e3, 6)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     figure("err_pct", max(errors))
+    figure("resonator_pct", max(resonator, key=abs))
     return 0
 
 

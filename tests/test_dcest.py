@@ -7,14 +7,14 @@ from helpers import write
 PERIOD, A1, A2, G, FS = 100e-9, 0.4, 0.25, 2.4e-3, 0.3
 
 
-def run(inputs, cycles, start=1e-6, points=200, sign=1, tail=2):
+def run(inputs, cycles, start=1e-6, points=200, sign=1, tail=2, g=0.0):
     """Waveforms of the ideal loop, sampled as the dc bench saves them."""
     y1, y2, states = 0.0, 0.0, []
     for index, u in enumerate(inputs):
         for _ in range(cycles + tail * (index == len(inputs) - 1)):
             d = 1.0 if y2 > 0 else -1.0
             states.append((u, y1, y2, d))
-            y1, y2 = y1 + A1 * (u - FS * d) - G * y2, y2 + A2 * (y1 - FS * d)
+            y1, y2 = y1 + A1 * (u - FS * d) - g * y2, y2 + A2 * (y1 - FS * d)
     time, columns = [], {name: [] for name in ("p1", "bit", "y1", "y2", "vin")}
     for k, (u, one, two, d) in enumerate(states):
         for n in range(points):
@@ -30,26 +30,37 @@ def run(inputs, cycles, start=1e-6, points=200, sign=1, tail=2):
     return np.array(time), {name: np.array(value) for name, value in columns.items()}
 
 
-def test_exact_for_the_ideal_loop():
+def window(time, data, a1=A1, g=G):
+    return dcest.estimate(time, data["p1"], data["bit"], data["y1"], data["y2"], 1e-6 + 16 * PERIOD, 128, a1, g, FS)
+
+
+def test_exact_without_the_resonator():
     for u in (0.15, -0.15, 0.0371):
         time, data = run([u], 200)
-        found, _ = dcest.estimate(time, data["p1"], data["bit"], data["y1"], data["y2"], 1e-6 + 16 * PERIOD, 128, A1, G, FS)
+        found, _, _ = window(time, data)
         assert found == pytest.approx(u, abs=1e-9)
 
 
-def test_terms_are_needed():
+def test_resonator_term_is_an_error():
+    time, data = run([0.0371], 200, g=G)
+    found, term, _ = window(time, data)
+    reads = data["y2"][::200][16:144]
+    assert term == pytest.approx(G / A1 * reads.mean(), rel=1e-6)
+    assert abs(term) > 1e-5
+    assert found + term == pytest.approx(0.0371, abs=1e-9)
+    assert abs(found - 0.0371) > 1e-5
+
+
+def test_first_integrator_term_is_needed():
     time, data = run([0.0371], 200)
-    args = (time, data["p1"], data["bit"], data["y1"], data["y2"], 1e-6 + 16 * PERIOD, 128)
-    whole, _ = dcest.estimate(*args, A1, G, FS)
-    without_g, _ = dcest.estimate(*args, A1, 0.0, FS)
-    doubled, _ = dcest.estimate(*args, A1 / 2, G, FS)
-    assert abs(without_g - whole) > 1e-6
-    assert abs(doubled - whole) > 1e-6
+    whole, _, _ = window(time, data)
+    halved, _, _ = window(time, data, a1=A1 / 2)
+    assert abs(halved - whole) > 1e-6
 
 
 def test_swapped_bit_sign_is_wrong():
     time, data = run([0.15], 200, sign=-1)
-    found, _ = dcest.estimate(time, data["p1"], data["bit"], data["y1"], data["y2"], 1e-6 + 16 * PERIOD, 128, A1, G, FS)
+    found, _, _ = window(time, data)
     assert abs(found - 0.15) > 0.1
 
 
@@ -61,6 +72,7 @@ def test_main_worst_of_both_orders(tmp_path, capsys):
         assert dcest.main(["--dir", str(tmp_path), "--start", "1e-6"]) == 0
         out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert float(out["err_pct"]) == pytest.approx(0.5, rel=1e-3)
+        assert "resonator_pct" in out
 
 
 def test_too_short_a_run_fails(tmp_path):
