@@ -20,8 +20,11 @@ vrn refn 0 0.75
 rrp refp vrefp 10
 rrn refn vrefn 10
 
-* the bias reference comes up with the supply: an ideal 10 uA at 0 V supply has nowhere to go
-iib 0 ibias pwl(0 0 {tramp} 10u)
+* bias reference on vdd: its current comes up with the supply, its pin clamped near vdd
+iib vdd ibias pwl(0 0 {tramp} 10u)
+dib ibias vdd dclamp
+.model dclamp d
+rib vdd ibias 50meg
 
 * 10 MHz clock, 1 ns edges, 50 ohm
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
