@@ -4,7 +4,7 @@ LEAVES = $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run build test pytest signoff pending tools clean
+.PHONY: all run build test pytest signoff pending tools clean layout layout-plot
 
 all: run
 
@@ -37,6 +37,16 @@ pending:
 	@cat signoff/pending
 
 test: build pytest signoff pending
+
+# the drawn core: one Magic script draws ota and int1_core into build/layout/int1_core.gds
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/int1_core.tcl </dev/null
+	@test -s build/layout/int1_core.gds
+
+# PYTHON_EXE is a Python with the klayout module
+layout-plot: layout
+	$(PYTHON_EXE) docs/layout_plot.py build/layout/int1_core.gds int1_core docs/layout.png
 
 clean:
 	rm -rf build

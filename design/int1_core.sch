@@ -342,20 +342,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 2700 0 0 {name=CD32 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 3600 2670 0 1 {name=l189 lab=vss}
 C {devices/lab_pin.sym} 3600 2730 0 1 {name=l190 lab=vss}
 T {dummy} 3620 2740 0 0 0.2 0.2 {}
-T {wire loads} -60 2890 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 3000 0 0 {name=cw_sump m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 2970 0 1 {name=l191 lab=sump}
-C {devices/lab_pin.sym} 0 3030 0 1 {name=l192 lab=vss}
-T {top plate routing through the array} 20 3040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 3000 0 0 {name=cw_sumn m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 2970 0 1 {name=l193 lab=sumn}
-C {devices/lab_pin.sym} 400 3030 0 1 {name=l194 lab=vss}
-T {top plate routing through the array} 420 3040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 3000 0 0 {name=cw_sbp m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 2970 0 1 {name=l195 lab=sbp}
-C {devices/lab_pin.sym} 800 3030 0 1 {name=l196 lab=vss}
-T {bottom plate routing to the switches} 820 3040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 3000 0 0 {name=cw_sbn m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 2970 0 1 {name=l197 lab=sbn}
-C {devices/lab_pin.sym} 1200 3030 0 1 {name=l198 lab=vss}
-T {bottom plate routing to the switches} 1220 3040 0 0 0.2 0.2 {}

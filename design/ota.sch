@@ -351,36 +351,3 @@ C {devices/lab_pin.sym} 2400 2430 0 1 {name=l218 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 2400 0 0 {name=CCn4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 2370 0 1 {name=l219 lab=outn}
 C {devices/lab_pin.sym} 2800 2430 0 1 {name=l220 lab=vss}
-T {wire loads} -60 2590 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 2700 0 0 {name=cw_outp m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 2670 0 1 {name=l221 lab=outp}
-C {devices/lab_pin.sym} 0 2730 0 1 {name=l222 lab=vss}
-T {output routing to cf1, cmfb, int2} 20 2740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 2700 0 0 {name=cw_outn m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 2670 0 1 {name=l223 lab=outn}
-C {devices/lab_pin.sym} 400 2730 0 1 {name=l224 lab=vss}
-T {output routing to cf1, cmfb, int2} 420 2740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 2700 0 0 {name=cw_fpp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 2670 0 1 {name=l225 lab=fpp}
-C {devices/lab_pin.sym} 800 2730 0 1 {name=l226 lab=vss}
-T {fold node strap} 820 2740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 2700 0 0 {name=cw_fpn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 2670 0 1 {name=l227 lab=fpn}
-C {devices/lab_pin.sym} 1200 2730 0 1 {name=l228 lab=vss}
-T {fold node strap} 1220 2740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 2700 0 0 {name=cw_fnp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 2670 0 1 {name=l229 lab=fnp}
-C {devices/lab_pin.sym} 1600 2730 0 1 {name=l230 lab=vss}
-T {fold node strap} 1620 2740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 2700 0 0 {name=cw_fnn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 2670 0 1 {name=l231 lab=fnn}
-C {devices/lab_pin.sym} 2000 2730 0 1 {name=l232 lab=vss}
-T {fold node strap} 2020 2740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 2700 0 0 {name=cw_inp m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 2670 0 1 {name=l233 lab=inp}
-C {devices/lab_pin.sym} 2400 2730 0 1 {name=l234 lab=vss}
-T {summing node to the array} 2420 2740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 2700 0 0 {name=cw_inn m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 2670 0 1 {name=l235 lab=inn}
-C {devices/lab_pin.sym} 2800 2730 0 1 {name=l236 lab=vss}
-T {summing node to the array} 2820 2740 0 0 0.2 0.2 {}

@@ -1,0 +1,518 @@
+# int1_core and its ota, drawn with the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1_core.tcl
+# writes build/layout/ota.gds and build/layout/int1_core.gds
+
+# ---- sizes, from design/ota.sch and design/int1_core.sch
+# name model W L nf drain gate source body
+set devices {
+  MBN   nfet_01v8     8    1    1  ibn   ibn   vss  vss
+  MSF   nfet_01v8     8    1    1  vbs   ibn   vss  vss
+  MTN   nfet_01v8     160  1    20 tn    ibn   vss  vss
+  MRN3  nfet_01v8     8    1    1  vrn   ibn   vss  vss
+  MRP0  nfet_01v8     8    1    1  gdp   ibn   vss  vss
+  MBPTp nfet_01v8     32   1    4  bptp  ibn   vss  vss
+  MBPTn nfet_01v8     32   1    4  bptn  ibn   vss  vss
+  MRN1  nfet_01v8     1    2    1  gdn   gdn   vss  vss
+  MRN2  nfet_01v8     20   1    2  vdd   gdn   vrn  vss
+  MBP1p nfet_01v8     5    0.5  1  bpdp  vrp   bptp vss
+  MBP2p nfet_01v8     5    0.5  1  gpbp  fpp   bptp vss
+  MBP1n nfet_01v8     5    0.5  1  bpdn  vrp   bptn vss
+  MBP2n nfet_01v8     5    0.5  1  gpbn  fpn   bptn vss
+  MCD   nfet_01v8_lvt 3.15 3    1  vbcm  vbcm  vss  vss
+  MN1   nfet_01v8_lvt 200  0.5  20 fpn   inp   tn   vss
+  MN2   nfet_01v8_lvt 200  0.5  20 fpp   inn   tn   vss
+  MCNP  nfet_01v8_lvt 90   0.35 9  outp  gnp   fnp  vss
+  MCNN  nfet_01v8_lvt 90   0.35 9  outn  gnn   fnn  vss
+  MKP   nfet_01v8_lvt 60   3    6  fnp   cmc   vss  vss
+  MKN   nfet_01v8_lvt 60   3    6  fnn   cmc   vss  vss
+  MBN3p nfet_01v8_lvt 4    1    1  bndp  bndp  vss  vss
+  MBN4p nfet_01v8_lvt 4    1    1  gnbp  bndp  vss  vss
+  MBN3n nfet_01v8_lvt 4    1    1  bndn  bndn  vss  vss
+  MBN4n nfet_01v8_lvt 4    1    1  gnbn  bndn  vss  vss
+  MSD   pfet_01v8     14.4 1.5  1  vbs   vbs   vdd  vdd
+  MSP   pfet_01v8     360  1.5  36 fpp   vbs   vdd  vdd
+  MSN   pfet_01v8     360  1.5  36 fpn   vbs   vdd  vdd
+  MRP1  pfet_01v8     6    2    1  gdp   gdp   vdd  vdd
+  MRP2  pfet_01v8     40   1    4  vss   gdp   vrp  vrp
+  MBN1p pfet_01v8     10   0.5  2  bndp  vrn   bntp vdd
+  MBN2p pfet_01v8     10   0.5  2  gnbp  fnp   bntp vdd
+  MBN1n pfet_01v8     10   0.5  2  bndn  vrn   bntn vdd
+  MBN2n pfet_01v8     10   0.5  2  gnbn  fnn   bntn vdd
+  MBP   pfet_01v8_lvt 20   2    2  ibp   ibp   vdd  vdd
+  MCF   pfet_01v8_lvt 20   2    2  vbcm  ibp   vdd  vdd
+  MTP   pfet_01v8_lvt 200  2    20 tp    ibp   vdd  vdd
+  MRN0  pfet_01v8_lvt 20   2    2  gdn   ibp   vdd  vdd
+  MRP3  pfet_01v8_lvt 20   2    2  vrp   ibp   vdd  vdd
+  MBNTp pfet_01v8_lvt 80   2    8  bntp  ibp   vdd  vdd
+  MBNTn pfet_01v8_lvt 80   2    8  bntn  ibp   vdd  vdd
+  MP1   pfet_01v8_lvt 300  0.5  30 fnn   inp   tp   tp
+  MP2   pfet_01v8_lvt 300  0.5  30 fnp   inn   tp   tp
+  MCPP  pfet_01v8_lvt 200  0.42 20 outp  gpp   fpp  vdd
+  MCPN  pfet_01v8_lvt 200  0.42 20 outn  gpn   fpn  vdd
+  MBP3p pfet_01v8_lvt 4    1    1  bpdp  bpdp  vdd  vdd
+  MBP4p pfet_01v8_lvt 4    1    1  gpbp  bpdp  vdd  vdd
+  MBP3n pfet_01v8_lvt 4    1    1  bpdn  bpdn  vdd  vdd
+  MBP4n pfet_01v8_lvt 4    1    1  gpbn  bpdn  vdd  vdd
+}
+# res_high_po: name W L top bottom
+# hazard: Magic reads a 0.5 um body back from GDS as 0.34 um, under its 0.35 um rule; 0.51 passes
+set resistors {
+  RGPp 2.85 0.5 gpbp gpp
+  RGNp 2.85 0.5 gnbp gnp
+  RGNn 2.85 0.5 gnbn gnn
+  RGPn 2.85 0.5 gpbn gpn
+}
+# cap_mim_m3_1 units: side of a unit, units a side; Cg is one small unit a side
+set cap_unit 11
+set cs1_units 8
+set cf1_units 20
+set cg_unit 2.3
+set cc_units 4
+# the array's core columns, F for Cf1 and S for Cs1 (a1 = 2/5, so rows = cs1_units)
+set columns {F F S F S F F}
+
+# ---- ota floorplan, top row first: a row is a list of segments {model L fingers}, one diffusion each
+# fingers: a start net then devices' names, one a finger (. a dummy shorted to the net beside it),
+# or units: matched devices in two-finger units about their shared source, dummies at both ends
+set rows {
+  {{pfet_01v8_lvt 2    units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 0 2}}
+  {{pfet_01v8_lvt 2    units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 1 2}}
+  {{pfet_01v8     1.5  units {MSP MSN} 0 2}}
+  {{pfet_01v8     1.5  units {MSP MSN} 1 2}}
+  {{pfet_01v8_lvt 0.42 outp MCPP*20} {pfet_01v8_lvt 0.42 outn MCPN*20}}
+  {{pfet_01v8_lvt 0.5  units {MP1 MP2} 0 2}}
+  {{pfet_01v8_lvt 0.5  units {MP1 MP2} 1 2}}
+  {{pfet_01v8 0.5 units {MBN1p MBN2p} 0 1} {pfet_01v8_lvt 1 bpdp MBP3p MBP4p}
+   {pfet_01v8_lvt 1 gpbn MBP4n MBP3n} {pfet_01v8 0.5 units {MBN2n MBN1n} 0 1}}
+  {{pfet_01v8 2 gdp MRP1} {pfet_01v8 1.5 vbs MSD} {pfet_01v8 1 vrp MRP2*4}}
+  {{nfet_01v8_lvt 0.35 outp MCNP*9} {nfet_01v8_lvt 0.35 fnn MCNN*9}}
+  {{nfet_01v8_lvt 0.5  units {MN1 MN2} 0 2}}
+  {{nfet_01v8_lvt 0.5  units {MN1 MN2} 1 2}}
+  {{nfet_01v8_lvt 3    units {MKP MKN} 0 1}}
+  {{nfet_01v8     1    units {MTN MBPTp MBPTn} 0 1}}
+  {{nfet_01v8 0.5 bpdp MBP1p MBP2p} {nfet_01v8_lvt 1 bndp MBN3p MBN4p}
+   {nfet_01v8_lvt 1 gnbn MBN4n MBN3n} {nfet_01v8 0.5 gpbn MBP2n MBP1n}}
+  {{nfet_01v8 1 ibn MBN MSF} {nfet_01v8 1 vrn MRN3 MRP0} {nfet_01v8 1 vrn MRN2*2}
+   {nfet_01v8 2 gdn MRN1} {nfet_01v8_lvt 3 vbcm MCD}}
+  resistors
+}
+# nets of the trunks left of the rows, left to right (inputs kept away from outputs)
+set trunks {vss vdd inp inn tn tp ibn ibp vbs vbcm cmc gdn vrn gdp vrp bptp bptn bpdp bpdn
+  bntp bntn bndp bndn fpp fpn fnp fnn gpp gpn gnp gnn gpbp gpbn gnbp gnbn outp outn}
+set ports {vdd vss inp inn outp outn cmc vbcm ibn ibp}
+set probes {tn tp gnp gnbp gpp gpbp fpp fpn fnp fnn}
+
+# ---- drawing helpers (um)
+foreach {n m w l nf d g s b} $devices { dict set dev $n [list $m $w $l $nf $d $g $s $b] }
+proc field {name key} { lindex [dict get $::dev $name] [lsearch {model w l nf d g s b} $key] }
+proc on_grid {v} { expr {round($v * 200.0) / 200.0} }
+proc rect {layer x0 y0 x1 y1} {
+  box values [on_grid [expr {min($x0,$x1)}]]um [on_grid [expr {min($y0,$y1)}]]um \
+    [on_grid [expr {max($x0,$x1)}]]um [on_grid [expr {max($y0,$y1)}]]um
+  paint $layer
+}
+# a via and its metals, as the kit's via procs draw them: {cut half-size, lower half-sizes, upper half-sizes}
+array set vias {
+  via1 {0.13  m1 0.18 0.13   m2 0.13 0.18}
+  via2 {0.16  m2 0.16 0.21   m3 0.21 0.185}
+  via3 {0.2   m3 0.25 0.2    m4 0.205 0.205}
+  via4 {0.6   m4 0.6 0.6     m5 0.8 0.8}
+}
+proc via {type x y} {
+  lassign $::vias($type) h lo lx ly up ux uy
+  rect $lo [expr {$x-$lx}] [expr {$y-$ly}] [expr {$x+$lx}] [expr {$y+$ly}]
+  rect $up [expr {$x-$ux}] [expr {$y-$uy}] [expr {$x+$ux}] [expr {$y+$uy}]
+  rect $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+proc place {def x y {name ""}} {
+  box values 0 0 0 0
+  set inst [getcell $def child 0 0 parent [on_grid $x]um [on_grid $y]um]
+  if {$name ne ""} { select cell $inst; identify $name; set inst $name }
+  return $inst
+}
+# a generator's cell, made once for each parameter set
+proc generated {device args} {
+  set key [list $device {*}$args]
+  if {![info exists ::made($key)]} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device made {*}$args
+    set ::made($key) [instance list celldef made]
+    select cell made
+    delete
+  }
+  return $::made($key)
+}
+
+# ---- fingers of a segment
+# units of each matched device in this row, two-finger units, split evenly over the rows
+proc matched {devs row nrows} {
+  set share {}; set i 0
+  foreach d $devs {
+    set u [expr {[field $d nf] / 2}]
+    if {[field $d nf] % 2} { error "$d: units need an even nf" }
+    dict set share $d [expr {$u / $nrows + (($row + $i) % $nrows < $u % $nrows)}]
+    incr i
+  }
+  # the complement of a pair in the second row: its round robin starts with the other device
+  set order [concat [lrange $devs $row end] [lrange $devs 0 [expr {$row - 1}]]]
+  set left {}; set centre {}; set pairs {}
+  foreach d $order {
+    dict set pairs $d [expr {[dict get $share $d] / 2}]
+    if {[dict get $share $d] % 2} { lappend centre $d }
+  }
+  while {[::tcl::mathop::+ {*}[dict values $pairs]] > 0} {
+    foreach d $order { if {[dict get $pairs $d] > 0} { lappend left $d; dict incr pairs $d -1 } }
+  }
+  set source [field [lindex $devs 0] s]
+  set fingers [list $source . .]
+  foreach d [concat $left $centre [lreverse $left]] {
+    if {[field $d s] ne $source} { error "$d does not share the source $source" }
+    lappend fingers $d $d
+  }
+  return [concat $fingers . .]
+}
+# expand A*n and units, check sizes: {start finger...}
+proc fingers {model L spec} {
+  if {[lindex $spec 0] eq "units"} { set spec [matched {*}[lrange $spec 1 end]] }
+  set out [lindex $spec 0]
+  foreach f [lrange $spec 1 end] {
+    lassign [split $f *] d n
+    if {$n eq ""} { set n 1 }
+    if {$d ne "."} {
+      if {[field $d model] ne $model || [field $d l] != $L} { error "$d is not a $model of L $L" }
+    }
+    lappend out {*}[lrepeat $n $d]
+  }
+  return $out
+}
+# walk the contacts: {contact nets} {gate nets} ("" for a dummy)
+proc walk {spec} {
+  set c [lindex $spec 0]
+  set contacts [list $c]; set gates {}
+  foreach f [lrange $spec 1 end] {
+    if {$f eq "."} { lappend gates ""; lappend contacts $c; continue }
+    set d [field $f d]; set s [field $f s]
+    if {$c eq $s} { set c $d } elseif {$c eq $d} { set c $s } else { error "$f does not touch $c" }
+    lappend gates [field $f g]; lappend contacts $c
+  }
+  return [list $contacts $gates]
+}
+
+# ---- rows: gate nets on m2 tracks above a row, source/drain and ring nets on m2 tracks below;
+# m1 stubs from each finger's gate and each contact; m3 trunks left of the rows join the tracks
+set pitch 0.8
+proc track {net y x} {
+  dict lappend ::tracks $net $y
+  set key [list $net $y]
+  if {[info exists ::span($key)]} {
+    lassign $::span($key) a b
+    set ::span($key) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+  } else { set ::span($key) [list $x $x] }
+}
+proc stub {net x y0 y1 half} {
+  rect m1 [expr {$x-$half}] $y0 [expr {$x+$half}] [expr {$y1 + ($y1 > $y0 ? 0.2 : -0.2)}]
+  via via1 $x $y1
+  track $net $y1 $x
+}
+# a transistor segment: generator geometry about its origin
+proc segment {seg} {
+  lassign $seg model L
+  set spec [fingers $model $L [lrange $seg 2 end]]
+  lassign [walk $spec] contacts gates
+  set fl [lrange $spec 1 end]
+  set w ""; set body ""
+  foreach f $fl {
+    if {$f eq "."} continue
+    set fw [expr {[field $f w] / double([field $f nf])}]
+    if {$w eq ""} { set w $fw } elseif {abs($w - $fw) > 1e-6} { error "$f: W/nf differs in its segment" }
+    if {$body eq ""} { set body [field $f b] } elseif {$body ne [field $f b]} { error "$f: body differs" }
+  }
+  set nf [llength $fl]
+  set n [expr {[string index $model 0] eq "n"}]
+  set p [expr {$L + 0.29}]
+  # dummies at the ends: their contacts are joined locally, the first real contact has the stub
+  set ndl 0; while {[lindex $fl $ndl] eq "."} { incr ndl }
+  set ndr 0; while {[lindex $fl end-$ndr] eq "."} { incr ndr }
+  return [dict create kind mos model $model L $L w $w nf $nf p $p contacts $contacts gates $gates \
+    ring $body ndl $ndl ndr $ndr gx [expr {$nf * $p + 1.14}] \
+    gy [expr {$w + 0.985 + ($n ? 0.275 : 0.32)}] off [expr {$n ? 0.155 : 0.18}] \
+    gtp [expr {$n ? 0.275 : 0.32}] ext [expr {$n ? 0.21 : 0.265}] pol [expr {$n ? "n" : "p"}]]
+}
+proc resistor {name} {
+  set i [lsearch $::resistors $name]
+  lassign [lrange $::resistors $i $i+4] name w l top bottom
+  set def [generated sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] \
+    w $w l $l guard 1 viagl 100 viagr 100]
+  lassign [defsize $def] hx hy
+  return [dict create kind res def $def l $l top $top bottom $bottom ring vss pol n \
+    gx [expr {2 * ($hx - 0.21)}] gy [expr {2 * ($hy - 0.21)}] ext 0.21]
+}
+proc defsize {def} {
+  set inst [place $def 0 0]
+  select cell $inst
+  lassign [box values] x0 y0 x1 y1
+  delete
+  set s [cif scale out]
+  return [list [expr {($x1 - $x0) * $s / 2.0}] [expr {($y1 - $y0) * $s / 2.0}]]
+}
+proc nets_of {s} {
+  set g {}; set sd {}
+  if {[dict get $s kind] eq "res"} { return [list [dict get $s top] [list [dict get $s bottom] vss]] }
+  foreach x [dict get $s gates] { if {$x ne ""} { lappend g $x } }
+  set c [dict get $s contacts]
+  lappend sd {*}[lrange $c [dict get $s ndl] end-[dict get $s ndr]] [dict get $s ring]
+  return [list $g $sd]
+}
+proc row {segments ytop xmid} {
+  global pitch
+  set segs {}; set gnets {}; set snets {}; set gy 0; set width 0; set prev ""
+  foreach seg $segments {
+    if {$seg eq "resistors"} {
+      set list [lmap {n w l t b} $::resistors {resistor $n}]
+    } else { set list [list [segment $seg]] }
+    foreach s $list {
+      lassign [nets_of $s] g sd
+      foreach x $g { if {$x ni $gnets} { lappend gnets $x } }
+      foreach x $sd { if {$x ni $snets} { lappend snets $x } }
+      set gy [expr {max($gy, [dict get $s gy] + 2 * [dict get $s ext])}]
+      # rings of one net and well abut; others keep the well spacing
+      if {$prev ne "" && ([dict get $prev ring] ne [dict get $s ring] || [dict get $prev pol] ne [dict get $s pol])} {
+        dict set s gap 2.5
+      } elseif {$prev ne ""} { dict set s gap 0.45 } else { dict set s gap 0 }
+      set width [expr {$width + [dict get $s gap] + [dict get $s gx]}]
+      lappend segs $s; set prev $s
+    }
+  }
+  set yg {}; foreach x $gnets { dict set yg $x [expr {$ytop - 0.5 - [dict size $yg] * $pitch}] }
+  set y0 [expr {$ytop - 0.5 - [llength $gnets] * $pitch - 0.4 - $gy / 2.0}]
+  set ys {}; foreach x $snets { dict set ys $x [expr {$y0 - $gy / 2.0 - 0.9 - [dict size $ys] * $pitch}] }
+  set x [expr {$xmid - $width / 2.0}]
+  foreach s $segs {
+    set x [expr {$x + [dict get $s gap]}]
+    set x0 [expr {$x + [dict get $s gx] / 2.0}]
+    set ringx [expr {$x0 - [dict get $s gx] / 2.0}]
+    if {[dict get $s kind] eq "res"} {
+      place [dict get $s def] $x0 $y0
+      set py [expr {[dict get $s l] / 2.0 + 0.55}]
+      stub [dict get $s top] $x0 [expr {$y0 + $py}] [dict get $yg [dict get $s top]] 0.13
+      stub [dict get $s bottom] $x0 [expr {$y0 - $py}] [dict get $ys [dict get $s bottom]] 0.13
+    } else {
+      draw_mos $s $x0 $y0 $yg $ys
+    }
+    stub [dict get $s ring] $ringx $y0 [dict get $ys [dict get $s ring]] 0.115
+    set x [expr {$x + [dict get $s gx]}]
+  }
+  set ::xmin [expr {min($::xmin, $xmid - $width / 2.0 - 0.5)}]
+  set ::xmax [expr {max($::xmax, $xmid + $width / 2.0 + 0.5)}]
+  return [expr {$y0 - $gy / 2.0 - 0.9 - [llength $snets] * $pitch - 0.4}]
+}
+proc draw_mos {s x0 y0 yg ys} {
+  dict with s {}
+  place [generated sky130_fd_pr__$model w $w l $L nf $nf guard 1 topc 1 botc 0 \
+    viagl 100 viagr 100 viagt 0 viagb 0] $x0 $y0
+  set ylo [expr {$y0 - $off - $w / 2.0}]; set yhi [expr {$ylo + $w}]
+  set ypad [expr {$yhi + $gtp}]
+  set hp [expr {($L - 0.04) / 2.0}]
+  set xc {}; for {set k 0} {$k <= $nf} {incr k} { lappend xc [expr {$x0 + ($k - $nf / 2.0) * $p}] }
+  for {set j 0} {$j < $nf} {incr j} {
+    set g [lindex $gates $j]
+    if {$g ne ""} { stub $g [expr {[lindex $xc $j] + $p / 2.0}] [expr {$ypad - 0.05}] [dict get $yg $g] 0.13 }
+  }
+  for {set k $ndl} {$k <= $nf - $ndr} {incr k} {
+    set c [lindex $contacts $k]
+    stub $c [lindex $xc $k] [expr {$ylo + 0.3}] [dict get $ys $c] 0.115
+  }
+  # dummies: their contacts and gates joined on m1 to the first real contact
+  if {$ndl} {
+    rect m1 [expr {[lindex $xc 0] - 0.115}] [expr {$yhi - 0.4}] [expr {[lindex $xc $ndl] + 0.115}] $yhi
+    rect m1 [expr {[lindex $xc 0] - 0.115}] [expr {$yhi - 0.4}] \
+      [expr {[lindex $xc $ndl] - $p / 2.0 + $hp}] [expr {$ypad + 0.115}]
+  }
+  if {$ndr} {
+    set k [expr {$nf - $ndr}]
+    rect m1 [expr {[lindex $xc $k] - 0.115}] [expr {$yhi - 0.4}] [expr {[lindex $xc end] + 0.115}] $yhi
+    rect m1 [expr {[lindex $xc $k] + $p / 2.0 - $hp}] [expr {$yhi - 0.4}] \
+      [expr {[lindex $xc end] + 0.115}] [expr {$ypad + 0.115}]
+  }
+}
+
+# ---- the capacitor array: one grid of slots over both cells; the ota holds a ring column and its
+# load units' column, int1_core the core columns and the other ring column
+# a unit's plates: bottom on an m3 stub to an m2 bus in the channel at its right, top by via4 to one of
+# two m5 lines over its column; dummies have their top plate bridged to the bottom on m4
+set rows_c $cs1_units
+set ncol [llength $columns]
+foreach {k n} {F cf1_units S cs1_units} {
+  set have [expr {[llength [lsearch -all $columns $k]] * $rows_c}]
+  if {$have != 2 * [set $n]} { error "the columns give $have units for $n, not [expr {2 * [set $n]}]" }
+}
+if {2 * $cc_units > $rows_c} { error "the load units do not fit a column" }
+set px [expr {$cap_unit + 1.86 + 4.6}]
+set py [expr {$cap_unit + 1.6}]
+set scols [lsearch -all $columns S]
+# slot i: 0 ring, 1 load units, 2.. core columns, last ring; j: -1 and rows_c are ring rows
+proc slot {i j} {
+  global rows_c columns scols cc_units
+  set c [expr {$i - 2}]
+  set core [expr {$j >= 0 && $j < $rows_c}]
+  set pol [expr {$rows_c % 4 == 0 ? ($j % 4 == 0 || $j % 4 == 3) : ($j + $c) % 2 == 0}]
+  set pn [expr {$pol ? "p" : "n"}]
+  if {$j == -1 && $c == [lindex $scols 0]} { return {small stp gbp} }
+  if {$j == -1 && $c == [lindex $scols end]} { return {small stn gbn} }
+  if {$i == 1 && $core && abs($j - ($rows_c - 1) / 2.0) < $cc_units} { return [list big out$pn vss] }
+  if {!$core || $c < 0 || $c >= [llength $columns]} { return {dummy vss vss} }
+  if {[lindex $columns $c] eq "F"} { return [list big sum$pn out$pn] }
+  return [list big st$pn sb$pn]
+}
+# the two top-plate lines of a column and the bottom-plate buses of its channel
+proc column_nets {i} {
+  global columns scols
+  set c [expr {$i - 2}]
+  if {$i == 1} { return {{outp outn} {vss}} }
+  if {$c < 0 || $c >= [llength $columns]} { return {{} {vss}} }
+  if {[lindex $columns $c] eq "F"} { return {{sump sumn} {outp outn vss}} }
+  set g [expr {$c == [lindex $scols 0] ? "gbp" : $c == [lindex $scols end] ? "gbn" : ""}]
+  return [list {stp stn} [concat sbp sbn $g vss]]
+}
+proc xslot {i} { expr {$::xarray + $i * $::px} }
+proc yslot {j} { expr {$::yarray + ($j + 1) * $::py} }
+proc xline {i k} { expr {[xslot $i] - 0.73 + ($k ? 2.6 : -2.6)} }
+proc xbus {i k} { expr {[xslot $i] + $::cap_unit / 2.0 + 1.43 + $k * 0.8} }
+# draws columns imin..imax; buses run down to ycoll(net), lines up to ytop(net)
+proc columns {imin imax} {
+  global rows_c cap_unit cg_unit
+  for {set i $imin} {$i <= $imax} {incr i} {
+    lassign [column_nets $i] lines buses
+    set lo {}; set hi {}
+    for {set j -1} {$j <= $rows_c} {incr j} {
+      lassign [slot $i $j] kind top bottom
+      set x [xslot $i]; set y [yslot $j]
+      if {$kind eq "small"} {
+        set x [expr {[xline $i [lsearch $lines $top]] + 0.73}]
+        set a $cg_unit
+      } else { set a $cap_unit }
+      place [generated sky130_fd_pr__cap_mim_m3_1 w $a l $a] $x $y
+      if {$kind eq "dummy"} {
+        rect m4 [expr {$x + $a / 2.0 - 1.1}] [expr {$y - 2}] [expr {$x + $a / 2.0 + 0.6}] [expr {$y + 2}]
+      } else {
+        set k [lsearch $lines $top]
+        if {$kind eq "small"} {
+          # off its contact: Magic reads a via4 over a small unit's via3 array back as narrow cap contacts
+          set yv [expr {$y + $a / 2.0 + 1.2}]
+          rect m4 [expr {[xline $i $k] - 0.6}] $y [expr {[xline $i $k] + 0.6}] $yv
+          via via4 [xline $i $k] $yv
+        } else { via via4 [xline $i $k] $y }
+        dict set lo $k [expr {min([dict exists $lo $k] ? [dict get $lo $k] : $y, $y)}]
+      }
+      set k [lsearch $buses $bottom]
+      set xb [xbus $i $k]
+      rect m3 [expr {$x + $a / 2.0 + 0.6}] [expr {$y - 0.5}] [expr {$xb + 0.25}] [expr {$y + 0.5}]
+      via via2 $xb $y
+      dict set hi $k [expr {max([dict exists $hi $k] ? [dict get $hi $k] : $y, $y)}]
+    }
+    dict for {k y} $hi {
+      set net [lindex $buses $k]
+      set yc [ycoll $net]
+      rect m2 [expr {[xbus $i $k] - 0.2}] [expr {$yc - 0.3}] [expr {[xbus $i $k] + 0.2}] [expr {$y + 0.3}]
+      via via2 [xbus $i $k] $yc
+    }
+    dict for {k y} $lo {
+      set net [lindex $lines $k]
+      rect m5 [expr {[xline $i $k] - 0.8}] [expr {$y - 0.8}] [expr {[xline $i $k] + 0.8}] [expr {[ytop $net] + 0.8}]
+      via via4 [xline $i $k] [ytop $net]
+    }
+  }
+}
+set collected {vss gbn gbp sbn sbp outn outp}
+set tops {stp stn sump sumn}
+proc ycoll {net} { expr {$::yvss + [lsearch $::collected $net] * 1.0} }
+proc ytop {net} {
+  set k [lsearch $::tops $net]
+  if {$k < 0} { set k [expr {[lsearch {outp outn} $net] + [llength $::tops]}] }
+  expr {[yslot $::rows_c] + $::cap_unit / 2.0 + 2.0 + $k * 2.4}
+}
+
+# ---- the ota
+load ota
+set xmin 0; set xmax 0
+set y 0
+foreach r $rows { set y [row $r $y 0] }
+# trunks: m3, joined to each of their tracks by via2
+set x [expr {$xmin - 1.0}]
+foreach net [lreverse $trunks] {
+  set w [expr {$net in {vss vdd} ? 2.0 : 0.5}]
+  set x [expr {$x - $w / 2.0}]
+  dict set trunkx $net [list $x $w]
+  set x [expr {$x - $w / 2.0 - 0.5}]
+}
+proc reach {net y} {
+  set x [lindex [dict get $::trunkx $net] 0]
+  track $net $y $x
+}
+set yvss [expr {$y - 0.5}]
+set yarray [expr {$yvss + [llength $collected] + 1.0 + $cap_unit / 2.0}]
+set xarray [expr {$xmax + 2.5 + $cap_unit / 2.0 + 0.93}]
+columns 0 1
+# the load units' tops reach their trunks on m4; the substrate's bus runs under the rows
+foreach net {outp outn} {
+  set tx [lindex [dict get $trunkx $net] 0]
+  rect m4 $tx [expr {[ytop $net] - 0.8}] [xline 1 [lsearch {outp outn} $net]] [expr {[ytop $net] + 0.8}]
+  via via3 $tx [ytop $net]
+  reach $net [ytop $net]
+}
+lassign [dict get $trunkx vss] tx w
+rect m3 [expr {$tx - $w / 2.0}] [expr {$yvss - 0.3}] [expr {[xbus 1 0] + 0.3}] [expr {$yvss + 0.3}]
+reach vss $yvss
+dict for {net ys} $tracks {
+  set ys [lsort -real -unique $ys]
+  set labelled [expr {$net in $ports || $net in $probes}]
+  if {[llength $ys] > 1 || $labelled} {
+    if {![dict exists $trunkx $net]} { error "$net needs a trunk" }
+    lassign [dict get $trunkx $net] tx w
+    rect m3 [expr {$tx - $w / 2.0}] [expr {[lindex $ys 0] - 0.3}] [expr {$tx + $w / 2.0}] [expr {[lindex $ys end] + 0.3}]
+    foreach y $ys { via via2 $tx $y }
+    if {$labelled} {
+      set pin [list [expr {$tx - $w / 2.0}] [expr {[lindex $ys end] - 0.5}] [expr {$tx + $w / 2.0}] [expr {[lindex $ys end] + 0.3}]]
+      dict set pins $net $pin
+      rect m3 {*}$pin
+      label $net c m3
+      if {$net in $ports} { port make }
+    }
+  } else { set tx "" }
+  foreach y $ys {
+    lassign $span([list $net $y]) a b
+    if {$tx ne ""} { set a [expr {min($a, $tx)}] }
+    rect m2 [expr {$a - 0.2}] [expr {$y - 0.21}] [expr {$b + 0.2}] [expr {$y + 0.21}]
+  }
+}
+
+# ---- int1_core: the ota as x1, the core columns, their buses and every port labelled here
+load int1_core
+place ota 0 0 x1
+columns 2 [expr {$ncol + 2}]
+set xa [expr {[xbus 1 0] - 0.3}]
+set xb [expr {[xbus [expr {$ncol + 2}] 0] + 0.3}]
+foreach net $collected {
+  rect m3 $xa [expr {[ycoll $net] - 0.3}] $xb [expr {[ycoll $net] + 0.3}]
+  label $net c m3
+  port make
+}
+foreach net $tops {
+  rect m4 [xline 2 0] [expr {[ytop $net] - 0.8}] [xline [expr {$ncol + 1}] 1] [expr {[ytop $net] + 0.8}]
+  label $net c m4
+  port make
+}
+foreach {net port} {vdd vdd inp osumn inn osump outp ooutp outn ooutn cmc cmc vbcm vbcm ibn ibn ibp ibp} {
+  rect m3 {*}[dict get $pins $net]
+  label $port c m3
+  port make
+}
+foreach net $probes {
+  rect m3 {*}[dict get $pins $net]
+  label x1_$net c m3
+}
+# one GDS holds both cells: a second write in one session loses the resistors' RPM layer
+file mkdir build/layout
+select top cell
+gds write build/layout/int1_core.gds
+quit -noprompt
