@@ -75,26 +75,24 @@ set columns {F F S F S F F}
 # fingers: a start net then devices' names, one a finger (. a dummy shorted to the net beside it),
 # or units: matched devices in two-finger units about their shared source, dummies at both ends
 set rows {
-  {{pfet_01v8_lvt 2    units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 0 2}}
-  {{pfet_01v8_lvt 2    units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 1 2}}
-  {{pfet_01v8     1.5  units {MSP MSN} 0 2}}
-  {{pfet_01v8     1.5  units {MSP MSN} 1 2}}
-  {{pfet_01v8_lvt 0.42 outp MCPP*20} {pfet_01v8_lvt 0.42 outn MCPN*20}}
-  {{pfet_01v8_lvt 0.5  units {MP1 MP2} 0 2}}
-  {{pfet_01v8_lvt 0.5  units {MP1 MP2} 1 2}}
+  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 0 2} {pfet_01v8 1.5 vbs MSD}}
+  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 1 2} {pfet_01v8 2 gdp MRP1}
+   {pfet_01v8 1 vrp MRP2*4}}
+  {{pfet_01v8 1.5 units {MSP MSN} 0 2}}
+  {{pfet_01v8 1.5 units {MSP MSN} 1 2}}
   {{pfet_01v8 0.5 units {MBN1p MBN2p} 0 1} {pfet_01v8_lvt 1 bpdp MBP3p MBP4p}
+   {pfet_01v8_lvt 0.42 outp MCPP*20} {pfet_01v8_lvt 0.42 outn MCPN*20}
    {pfet_01v8_lvt 1 gpbn MBP4n MBP3n} {pfet_01v8 0.5 units {MBN2n MBN1n} 0 1}}
-  {{pfet_01v8 2 gdp MRP1} {pfet_01v8 1.5 vbs MSD} {pfet_01v8 1 vrp MRP2*4}}
-  {{nfet_01v8_lvt 0.35 outp MCNP*9} {nfet_01v8_lvt 0.35 fnn MCNN*9}}
-  {{nfet_01v8_lvt 0.5  units {MN1 MN2} 0 2}}
-  {{nfet_01v8_lvt 0.5  units {MN1 MN2} 1 2}}
-  {{nfet_01v8_lvt 3    units {MKP MKN} 0 1}}
-  {{nfet_01v8     1    units {MTN MBPTp MBPTn} 0 1}}
+  {{pfet_01v8_lvt 0.5 units {MP1 MP2} 0 2}}
+  {{pfet_01v8_lvt 0.5 units {MP1 MP2} 1 2}}
   {{nfet_01v8 0.5 bpdp MBP1p MBP2p} {nfet_01v8_lvt 1 bndp MBN3p MBN4p}
+   {nfet_01v8_lvt 0.35 outp MCNP*9} {nfet_01v8_lvt 0.35 fnn MCNN*9}
    {nfet_01v8_lvt 1 gnbn MBN4n MBN3n} {nfet_01v8 0.5 gpbn MBP2n MBP1n}}
-  {{nfet_01v8 1 ibn MBN MSF} {nfet_01v8 1 vrn MRN3 MRP0} {nfet_01v8 1 vrn MRN2*2}
-   {nfet_01v8 2 gdn MRN1} {nfet_01v8_lvt 3 vbcm MCD}}
-  resistors
+  {{nfet_01v8_lvt 0.5 units {MN1 MN2} 0 2}}
+  {{nfet_01v8_lvt 0.5 units {MN1 MN2} 1 2}}
+  {{nfet_01v8_lvt 3 units {MKP MKN} 0 1}}
+  {{nfet_01v8 1 ibn MBN MSF} {nfet_01v8 1 units {MTN MBPTp MBPTn} 0 1} {nfet_01v8 1 vrn MRN3 MRP0}}
+  {{nfet_01v8 1 vrn MRN2*2} {nfet_01v8 2 gdn MRN1} {nfet_01v8_lvt 3 vbcm MCD} resistors}
 }
 # nets of the trunks left of the rows, left to right (inputs kept away from outputs)
 set trunks {vss vdd inp inn tn tp ibn ibp vbs vbcm cmc gdn vrn gdp vrp bptp bptn bpdp bpdn
@@ -112,8 +110,9 @@ proc rect {layer x0 y0 x1 y1} {
   paint $layer
 }
 # a via and its metals, as the kit's via procs draw them: {cut half-size, lower half-sizes, upper half-sizes}
+# via1 0.02 over its least size: Magic puts cuts on a 10 nm grid and drops one that has no room
 array set vias {
-  via1 {0.13  m1 0.18 0.13   m2 0.13 0.18}
+  via1 {0.14  m1 0.19 0.14   m2 0.14 0.19}
   via2 {0.16  m2 0.16 0.21   m3 0.21 0.185}
   via3 {0.2   m3 0.25 0.2    m4 0.205 0.205}
   via4 {0.6   m4 0.6 0.6     m5 0.8 0.8}
@@ -284,12 +283,12 @@ proc row {segments ytop xmid} {
     }
   }
   set yg {}; foreach x $gnets { dict set yg $x [expr {$ytop - 0.5 - [dict size $yg] * $pitch}] }
-  set y0 [expr {$ytop - 0.5 - [llength $gnets] * $pitch - 0.4 - $gy / 2.0}]
+  set y0 [on_grid [expr {$ytop - 0.5 - [llength $gnets] * $pitch - 0.4 - $gy / 2.0}]]
   set ys {}; foreach x $snets { dict set ys $x [expr {$y0 - $gy / 2.0 - 0.9 - [dict size $ys] * $pitch}] }
   set x [expr {$xmid - $width / 2.0}]
   foreach s $segs {
     set x [expr {$x + [dict get $s gap]}]
-    set x0 [expr {$x + [dict get $s gx] / 2.0}]
+    set x0 [on_grid [expr {$x + [dict get $s gx] / 2.0}]]
     set ringx [expr {$x0 - [dict get $s gx] / 2.0}]
     if {[dict get $s kind] eq "res"} {
       place [dict get $s def] $x0 $y0
@@ -450,8 +449,8 @@ proc reach {net y} {
   track $net $y $x
 }
 set yvss [expr {$y - 0.5}]
-set yarray [expr {$yvss + [llength $collected] + 1.0 + $cap_unit / 2.0}]
-set xarray [expr {$xmax + 2.5 + $cap_unit / 2.0 + 0.93}]
+set yarray [on_grid [expr {$yvss + [llength $collected] + 1.0 + $cap_unit / 2.0}]]
+set xarray [on_grid [expr {$xmax + 2.5 + $cap_unit / 2.0 + 0.93}]]
 columns 0 1
 # the load units' tops reach their trunks on m4; the substrate's bus runs under the rows
 foreach net {outp outn} {
