@@ -94,9 +94,11 @@ set rows {
   {{nfet_01v8 1 ibn MBN MSF} {nfet_01v8 1 units {MTN MBPTp MBPTn} 0 1} {nfet_01v8 1 vrn MRN3 MRP0}}
   {{nfet_01v8 1 vrn MRN2*2} {nfet_01v8 2 gdn MRN1} {nfet_01v8_lvt 3 vbcm MCD} resistors}
 }
-# nets of the trunks left of the rows, left to right (inputs kept away from outputs)
-set trunks {vss vdd inp inn tn tp ibn ibp vbs vbcm cmc gdn vrn gdp vrp bptp bptn bpdp bpdn
-  bntp bntn bndp bndn fpp fpn fnp fnn gpp gpn gnp gnn gpbp gpbn gnbp gnbn outp outn}
+# nets of the trunks, left of the rows and right of them (the ota's pins beside the array);
+# fold nodes and booster outputs apart from their other halves
+set trunks {vss vdd ibn ibp vbs vbcm cmc gdn vrn gdp vrp bptp bptn bpdp bpdn bntp bntn bndp bndn
+  gpbp gnbp gpbn gnbn gpp gnp gpn gnn fpp tn fpn fnp tp fnn}
+set trunks_right {outp inn inp outn}
 set ports {vdd vss inp inn outp outn cmc vbcm ibn ibp}
 set probes {tn tp gnp gnbp gpp gpbp fpp fpn fnp fnn}
 
@@ -369,9 +371,9 @@ proc column_nets {i} {
   set c [expr {$i - 2}]
   if {$i == 1} { return {{outp outn} {vss}} }
   if {$c < 0 || $c >= [llength $columns]} { return {{} {vss}} }
-  if {[lindex $columns $c] eq "F"} { return {{sump sumn} {outp outn vss}} }
+  if {[lindex $columns $c] eq "F"} { return {{sump sumn} {outp vss outn}} }
   set g [expr {$c == [lindex $scols 0] ? "gbp" : $c == [lindex $scols end] ? "gbn" : ""}]
-  return [list {stp stn} [concat sbp sbn $g vss]]
+  return [list {stp stn} [concat sbp vss sbn $g]]
 }
 proc xslot {i} { expr {$::xarray + $i * $::px} }
 proc yslot {j} { expr {$::yarray + ($j + 1) * $::py} }
@@ -422,7 +424,7 @@ proc columns {imin imax} {
     }
   }
 }
-set collected {vss gbn gbp sbn sbp outn outp}
+set collected {vss outp sbn gbp sbp gbn outn}
 set tops {stp stn sump sumn}
 proc ycoll {net} { expr {$::yvss + [lsearch $::collected $net] * 1.0} }
 proc ytop {net} {
@@ -444,6 +446,12 @@ foreach net [lreverse $trunks] {
   dict set trunkx $net [list $x $w]
   set x [expr {$x - $w / 2.0 - 0.5}]
 }
+set x [expr {$xmax + 1.0}]
+foreach net $trunks_right {
+  dict set trunkx $net [list $x 0.5]
+  set x [expr {$x + 1.5}]
+}
+set xmax [expr {$x - 0.5}]
 proc reach {net y} {
   set x [lindex [dict get $::trunkx $net] 0]
   track $net $y $x
@@ -480,7 +488,7 @@ dict for {net ys} $tracks {
   } else { set tx "" }
   foreach y $ys {
     lassign $span([list $net $y]) a b
-    if {$tx ne ""} { set a [expr {min($a, $tx)}] }
+    if {$tx ne ""} { set a [expr {min($a, $tx)}]; set b [expr {max($b, $tx)}] }
     rect m2 [expr {$a - 0.2}] [expr {$y - 0.21}] [expr {$b + 0.2}] [expr {$y + 0.21}]
   }
 }
