@@ -71,10 +71,12 @@ set cc_units 4
 # the array's core columns, F for Cf1 and S for Cs1 (a1 = 2/5, so rows = cs1_units)
 set columns {F F S F S F F}
 
-# ---- ota floorplan, top row first: a row is a list of segments {model L fingers}, one diffusion each
+# ---- ota floorplan: two stacks of rows (pmos, nmos) with the trunks between them, top row first;
+# a row is a list of segments {model L fingers}, one diffusion each
 # fingers: a start net then devices' names, one a finger (. a dummy shorted to the net beside it),
 # or units: matched devices in two-finger units about their shared source, dummies at both ends
-set rows {
+set stacks {
+ {
   {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 0 2} {pfet_01v8 1.5 vbs MSD}}
   {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 1 2} {pfet_01v8 2 gdp MRP1}
    {pfet_01v8 1 vrp MRP2*4}}
@@ -85,6 +87,7 @@ set rows {
    {pfet_01v8_lvt 1 gpbn MBP4n MBP3n} {pfet_01v8 0.5 units {MBN2n MBN1n} 0 1}}
   {{pfet_01v8_lvt 0.5 units {MP1 MP2} 0 2}}
   {{pfet_01v8_lvt 0.5 units {MP1 MP2} 1 2}}
+ } {
   {{nfet_01v8 0.5 bpdp MBP1p MBP2p} {nfet_01v8_lvt 1 bndp MBN3p MBN4p}
    {nfet_01v8_lvt 0.35 outp MCNP*9} {nfet_01v8_lvt 0.35 fnn MCNN*9}
    {nfet_01v8_lvt 1 gnbn MBN4n MBN3n} {nfet_01v8 0.5 gpbn MBP2n MBP1n}}
@@ -93,12 +96,11 @@ set rows {
   {{nfet_01v8_lvt 3 units {MKP MKN} 0 1}}
   {{nfet_01v8 1 ibn MBN MSF} {nfet_01v8 1 units {MTN MBPTp MBPTn} 0 1} {nfet_01v8 1 vrn MRN3 MRP0}}
   {{nfet_01v8 1 vrn MRN2*2} {nfet_01v8 2 gdn MRN1} {nfet_01v8_lvt 3 vbcm MCD} resistors}
+ }
 }
-# nets of the trunks, left of the rows and right of them (the ota's pins beside the array);
-# fold nodes and booster outputs apart from their other halves
-set trunks {vss vdd ibn ibp vbs vbcm cmc gdn vrn gdp vrp bptp bptn bpdp bpdn bntp bntn bndp bndn
-  gpbp gnbp gpbn gnbn gpp gnp gpn gnn fpp tn fpn fnp tp fnn}
-set trunks_right {outp inn inp outn}
+# nets of the trunks, left to right; halves of a pair apart, inputs away from outputs
+set trunks {vdd bntp bntn bndp bndn vbs gdp vrp gpbp gnbp gpbn gnbn gpp gnp gpn gnn fpp tp fpn
+  outp inn vss inp outn fnp tn fnn ibp vbcm gdn ibn vrn cmc bptp bptn bpdp bpdn}
 set ports {vdd vss inp inn outp outn cmc vbcm ibn ibp}
 set probes {tn tp gnp gnbp gpp gpbp fpp fpn fnp fnn}
 
@@ -202,9 +204,11 @@ proc walk {spec} {
 # ---- rows: gate nets on m2 tracks above a row, source/drain and ring nets on m2 tracks below;
 # m1 stubs from each finger's gate and each contact; m3 trunks left of the rows join the tracks
 set pitch 0.8
+# tracks are kept by net and by the stack (side) that they serve
 proc track {net y x} {
-  dict lappend ::tracks $net $y
-  set key [list $net $y]
+  set key [list $net $::side]
+  dict lappend ::tracks $key $y
+  lappend key $y
   if {[info exists ::span($key)]} {
     lassign $::span($key) a b
     set ::span($key) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
@@ -264,8 +268,7 @@ proc nets_of {s} {
   lappend sd {*}[lrange $c [dict get $s ndl] end-[dict get $s ndr]] [dict get $s ring]
   return [list $g $sd]
 }
-proc row {segments ytop xmid} {
-  global pitch
+proc row_plan {segments} {
   set segs {}; set gnets {}; set snets {}; set gy 0; set width 0; set prev ""
   foreach seg $segments {
     if {$seg eq "resistors"} {
@@ -284,6 +287,11 @@ proc row {segments ytop xmid} {
       lappend segs $s; set prev $s
     }
   }
+  return [dict create segs $segs gnets $gnets snets $snets gy $gy width $width]
+}
+proc row {plan ytop xmid} {
+  global pitch
+  dict with plan {}
   set yg {}; foreach x $gnets { dict set yg $x [expr {$ytop - 0.5 - [dict size $yg] * $pitch}] }
   set y0 [on_grid [expr {$ytop - 0.5 - [llength $gnets] * $pitch - 0.4 - $gy / 2.0}]]
   set ys {}; foreach x $snets { dict set ys $x [expr {$y0 - $gy / 2.0 - 0.9 - [dict size $ys] * $pitch}] }
@@ -303,8 +311,6 @@ proc row {segments ytop xmid} {
     stub [dict get $s ring] $ringx $y0 [dict get $ys [dict get $s ring]] 0.115
     set x [expr {$x + [dict get $s gx]}]
   }
-  set ::xmin [expr {min($::xmin, $xmid - $width / 2.0 - 0.5)}]
-  set ::xmax [expr {max($::xmax, $xmid + $width / 2.0 + 0.5)}]
   return [expr {$y0 - $gy / 2.0 - 0.9 - [llength $snets] * $pitch - 0.4}]
 }
 proc draw_mos {s x0 y0 yg ys} {
@@ -435,51 +441,80 @@ proc ytop {net} {
 
 # ---- the ota
 load ota
-set xmin 0; set xmax 0
-set y 0
-foreach r $rows { set y [row $r $y 0] }
-# trunks: m3, joined to each of their tracks by via2
-set x [expr {$xmin - 1.0}]
-foreach net [lreverse $trunks] {
-  set w [expr {$net in {vss vdd} ? 2.0 : 0.5}]
-  set x [expr {$x - $w / 2.0}]
-  dict set trunkx $net [list $x $w]
-  set x [expr {$x - $w / 2.0 - 0.5}]
+# stack widths, the channel between them, then the rows
+set widths {}
+foreach stack $stacks {
+  set plans {}
+  foreach r $stack { lappend plans [row_plan $r] }
+  lappend planned $plans
+  lappend widths [::tcl::mathfunc::max {*}[lmap p $plans {dict get $p width}]]
 }
-set x [expr {$xmax + 1.0}]
-foreach net $trunks_right {
-  dict set trunkx $net [list $x 0.5]
-  set x [expr {$x + 1.5}]
+# the channel: trunks of the left stack's nets, then those of the right stack's; a net of both
+# has one on each side, joined on m4 low in the channel
+set x [expr {[lindex $widths 0] / 2.0 + 1.5}]
+foreach side {0 1} plans $planned {
+  set used [concat {*}[lmap p $plans {concat [dict get $p gnets] [dict get $p snets]}]]
+  if {$side} { lappend used outp outn vss }
+  foreach net $used { if {$net ni $trunks} { error "$net is not in the trunk list" } }
+  foreach net $trunks {
+    if {$net ni $used} continue
+    set w [expr {$net in {vss vdd} ? 2.0 : 0.5}]
+    dict set trunkx [list $net $side] [list [expr {$x + $w / 2.0}] $w]
+    set x [expr {$x + $w + 0.5}]
+  }
+  set x [expr {$x + 1.0}]
 }
-set xmax [expr {$x - 0.5}]
-proc reach {net y} {
-  set x [lindex [dict get $::trunkx $net] 0]
-  track $net $y $x
+set xmids [list 0 [expr {$x + [lindex $widths 1] / 2.0}]]
+set xmax [expr {[lindex $xmids 1] + [lindex $widths 1] / 2.0 + 0.5}]
+set ybottom 0
+foreach plans $planned xmid $xmids side {0 1} {
+  set y 0
+  foreach p $plans { set y [row $p $y $xmid] }
+  set ybottom [expr {min($ybottom, $y)}]
 }
+set y $ybottom
+# a trunk that reaches y for an m3 or m4 joint, with no track there
+proc reach {net y} { dict lappend ::extents [list $net $::side] $y }
 set yvss [expr {$y - 0.5}]
 set yarray [on_grid [expr {$yvss + [llength $collected] + 1.0 + $cap_unit / 2.0}]]
 set xarray [on_grid [expr {$xmax + 2.5 + $cap_unit / 2.0 + 0.93}]]
 columns 0 1
-# the load units' tops reach their trunks on m4; the substrate's bus runs under the rows
+# the load units' tops reach their trunks on m4; the substrate's bus runs under the right stack
+set extents {}
+set side 1
 foreach net {outp outn} {
-  set tx [lindex [dict get $trunkx $net] 0]
+  set tx [lindex [dict get $trunkx [list $net 1]] 0]
   rect m4 $tx [expr {[ytop $net] - 0.8}] [xline 1 [lsearch {outp outn} $net]] [expr {[ytop $net] + 0.8}]
   via via3 $tx [ytop $net]
   reach $net [ytop $net]
 }
-lassign [dict get $trunkx vss] tx w
+lassign [dict get $trunkx {vss 1}] tx w
 rect m3 [expr {$tx - $w / 2.0}] [expr {$yvss - 0.3}] [expr {[xbus 1 0] + 0.3}] [expr {$yvss + 0.3}]
 reach vss $yvss
-dict for {net ys} $tracks {
+set ystrap [expr {$yvss + 2.0}]
+foreach net $trunks {
+  if {![dict exists $tracks [list $net 0]] || ![dict exists $tracks [list $net 1]]} continue
+  set side 0; reach $net $ystrap
+  set side 1; reach $net $ystrap
+  set a [lindex [dict get $trunkx [list $net 0]] 0]
+  set b [lindex [dict get $trunkx [list $net 1]] 0]
+  rect m4 $a [expr {$ystrap - 0.25}] $b [expr {$ystrap + 0.25}]
+  via via3 $a $ystrap
+  via via3 $b $ystrap
+  set ystrap [expr {$ystrap + 1.0}]
+}
+# trunks: m3, joined to each of their tracks by via2; a net on one track alone needs none
+dict for {key ys} $tracks {
+  lassign $key net side
   set ys [lsort -real -unique $ys]
-  set labelled [expr {$net in $ports || $net in $probes}]
-  if {[llength $ys] > 1 || $labelled} {
-    if {![dict exists $trunkx $net]} { error "$net needs a trunk" }
-    lassign [dict get $trunkx $net] tx w
-    rect m3 [expr {$tx - $w / 2.0}] [expr {[lindex $ys 0] - 0.3}] [expr {$tx + $w / 2.0}] [expr {[lindex $ys end] + 0.3}]
+  set all [lsort -real [concat $ys [expr {[dict exists $extents $key] ? [dict get $extents $key] : ""}]]]
+  set labelled [expr {($net in $ports || $net in $probes) && ($side || ![dict exists $tracks [list $net 1]])}]
+  if {[llength $all] > 1 || $labelled} {
+    lassign [dict get $trunkx $key] tx w
+    rect m3 [expr {$tx - $w / 2.0}] [expr {[lindex $all 0] - 0.3}] [expr {$tx + $w / 2.0}] [expr {[lindex $all end] + 0.3}]
     foreach y $ys { via via2 $tx $y }
     if {$labelled} {
-      set pin [list [expr {$tx - $w / 2.0}] [expr {[lindex $ys end] - 0.5}] [expr {$tx + $w / 2.0}] [expr {[lindex $ys end] + 0.3}]]
+      set pin [list [expr {$tx - $w / 2.0}] [expr {[lindex $all end] - 0.5}] [expr {$tx + $w / 2.0}] [expr {[lindex $all end] + 0.3}]]
       dict set pins $net $pin
       rect m3 {*}$pin
       label $net c m3
@@ -487,7 +522,7 @@ dict for {net ys} $tracks {
     }
   } else { set tx "" }
   foreach y $ys {
-    lassign $span([list $net $y]) a b
+    lassign $span([list $net $side $y]) a b
     if {$tx ne ""} { set a [expr {min($a, $tx)}]; set b [expr {max($b, $tx)}] }
     rect m2 [expr {$a - 0.2}] [expr {$y - 0.21}] [expr {$b + 0.2}] [expr {$y + 0.21}]
   }
