@@ -79,23 +79,23 @@ set stacks {
  {
   {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 0 2} {pfet_01v8 1.5 vbs MSD}}
   {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 1 2} {pfet_01v8 2 gdp MRP1}
-   {pfet_01v8 1 vrp MRP2*4}}
+   {pfet_01v8 1 vrp MRP2*}}
   {{pfet_01v8 1.5 units {MSP MSN} 0 2}}
   {{pfet_01v8 1.5 units {MSP MSN} 1 2}}
   {{pfet_01v8 0.5 units {MBN1p MBN2p} 0 1} {pfet_01v8_lvt 1 bpdp MBP3p MBP4p}
-   {pfet_01v8_lvt 0.42 outp MCPP*20} {pfet_01v8_lvt 0.42 outn MCPN*20}
+   {pfet_01v8_lvt 0.42 outp MCPP*} {pfet_01v8_lvt 0.42 outn MCPN*}
    {pfet_01v8_lvt 1 gpbn MBP4n MBP3n} {pfet_01v8 0.5 units {MBN2n MBN1n} 0 1}}
   {{pfet_01v8_lvt 0.5 units {MP1 MP2} 0 2}}
   {{pfet_01v8_lvt 0.5 units {MP1 MP2} 1 2}}
  } {
   {{nfet_01v8 0.5 bpdp MBP1p MBP2p} {nfet_01v8_lvt 1 bndp MBN3p MBN4p}
-   {nfet_01v8_lvt 0.35 outp MCNP*9} {nfet_01v8_lvt 0.35 fnn MCNN*9}
+   {nfet_01v8_lvt 0.35 outp MCNP*} {nfet_01v8_lvt 0.35 fnn MCNN*}
    {nfet_01v8_lvt 1 gnbn MBN4n MBN3n} {nfet_01v8 0.5 gpbn MBP2n MBP1n}}
   {{nfet_01v8_lvt 0.5 units {MN1 MN2} 0 2}}
   {{nfet_01v8_lvt 0.5 units {MN1 MN2} 1 2}}
   {{nfet_01v8_lvt 3 units {MKP MKN} 0 1}}
   {{nfet_01v8 1 ibn MBN MSF} {nfet_01v8 1 units {MTN MBPTp MBPTn} 0 1} {nfet_01v8 1 vrn MRN3 MRP0}}
-  {{nfet_01v8 1 vrn MRN2*2} {nfet_01v8 2 gdn MRN1} {nfet_01v8_lvt 3 vbcm MCD} resistors}
+  {{nfet_01v8 1 vrn MRN2*} {nfet_01v8 2 gdn MRN1} {nfet_01v8_lvt 3 vbcm MCD} resistors}
  }
 }
 # nets of the trunks, left to right; halves of a pair apart, inputs away from outputs
@@ -174,13 +174,13 @@ proc matched {devs row nrows} {
   }
   return [concat $fingers . .]
 }
-# expand A*n and units, check sizes: {start finger...}
+# expand A* (all its nf fingers), A*n and units, check models and lengths: {start finger...}
 proc fingers {model L spec} {
   if {[lindex $spec 0] eq "units"} { set spec [matched {*}[lrange $spec 1 end]] }
   set out [lindex $spec 0]
   foreach f [lrange $spec 1 end] {
     lassign [split $f *] d n
-    if {$n eq ""} { set n 1 }
+    if {$n eq ""} { set n [expr {[string first * $f] >= 0 ? [field $d nf] : 1}] }
     if {$d ne "."} {
       if {[field $d model] ne $model || [field $d l] != $L} { error "$d is not a $model of L $L" }
     }
@@ -202,7 +202,7 @@ proc walk {spec} {
 }
 
 # ---- rows: gate nets on m2 tracks above a row, source/drain and ring nets on m2 tracks below;
-# m1 stubs from each finger's gate and each contact; m3 trunks left of the rows join the tracks
+# m1 stubs from each finger's gate and each contact; m3 trunks between the stacks join the tracks
 set pitch 0.8
 # tracks are kept by net and by the stack (side) that they serve
 proc track {net y x} {
@@ -238,7 +238,7 @@ proc segment {seg} {
   # dummies at the ends: their contacts are joined locally, the first real contact has the stub
   set ndl 0; while {[lindex $fl $ndl] eq "."} { incr ndl }
   set ndr 0; while {[lindex $fl end-$ndr] eq "."} { incr ndr }
-  return [dict create kind mos model $model L $L w $w nf $nf p $p contacts $contacts gates $gates \
+  return [dict create kind mos model $model L $L w $w nf $nf p $p contacts $contacts gates $gates fl $fl \
     ring $body ndl $ndl ndr $ndr gx [expr {$nf * $p + 1.14}] \
     gy [expr {$w + 0.985 + ($n ? 0.275 : 0.32)}] off [expr {$n ? 0.155 : 0.18}] \
     gtp [expr {$n ? 0.275 : 0.32}] ext [expr {$n ? 0.21 : 0.265}] pol [expr {$n ? "n" : "p"}]]
@@ -448,6 +448,13 @@ foreach stack $stacks {
   foreach r $stack { lappend plans [row_plan $r] }
   lappend planned $plans
   lappend widths [::tcl::mathfunc::max {*}[lmap p $plans {dict get $p width}]]
+}
+# every device drawn with all its fingers
+foreach plans $planned { foreach p $plans { foreach s [dict get $p segs] {
+  if {[dict exists $s fl]} { foreach f [dict get $s fl] { dict incr drawn $f } }
+} } }
+foreach {n m w l nf d g s b} $devices {
+  if {![dict exists $drawn $n] || [dict get $drawn $n] != $nf} { error "$n: nf $nf, not all drawn" }
 }
 # the channel: trunks of the left stack's nets, then those of the right stack's; a net of both
 # has one on each side, joined on m4 low in the channel
