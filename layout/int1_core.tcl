@@ -1,6 +1,6 @@
 # int1_core and its ota, drawn with the kit's device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1_core.tcl
-# writes build/layout/ota.gds and build/layout/int1_core.gds
+# writes build/layout/int1_core.gds, which holds both cells
 
 # ---- sizes, from design/ota.sch and design/int1_core.sch
 # name model W L nf drain gate source body
@@ -74,7 +74,8 @@ set columns {F F S F S F F}
 # ---- ota floorplan: two stacks of rows (pmos, nmos) with the trunks between them, top row first;
 # a row is a list of segments {model L fingers}, one diffusion each
 # fingers: a start net then devices' names, one a finger (. a dummy shorted to the net beside it),
-# or units: matched devices in two-finger units about their shared source, dummies at both ends
+# (A* all of A's fingers, A*n n of them), or units DEVICES ROW NROWS: matched devices in two-finger
+# units about their shared source, this row's share of them, dummies at both ends
 set stacks {
  {
   {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 0 2} {pfet_01v8 1.5 vbs MSD}}
