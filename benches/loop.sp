@@ -198,7 +198,7 @@ ibvp2 xo2.gpbp xo2.gpp dc 0 ac 0
 ibap2 0 xo2.gpbp dc 0 ac 0
 * replica of the gate stopper, for the probe's current
 vrr rr 0 dc 0 ac 1
-xrr rr 0 vss sky130_fd_pr__res_high_po W=2.85 L=0.5 mult=1
+xrr rr 0 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 mult=1
 
 
 .control
