@@ -72,3 +72,34 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    ota_dc (which reaches the ota through int1_core) kept simulating an older ota, and decks naming
    both cells got two definitions. Fix: every netlist depends on every schematic and symbol in design/,
    so a changed child remakes its parents' netlists.
+17. **Gate stoppers extracted as generic poly** (`signoff extract signoff/int1_core.toml int1_core`, first
+   layout): the script wrote ota.gds and then int1_core.gds in one Magic session, and the second write
+   left out the resistors' marker layer (86/20). Fix: one GDS, build/layout/int1_core.gds, holds both
+   cells, and caelum.toml points both cells at it.
+18. **Magic DRC: MiM contact narrower than 0.32 um, 12 errors** on the two Cg units: a via4 over a small
+   unit's via3 array reads back as narrow cap contacts. Fix: the small units' via4 sits on an m4 tab
+   beyond the capacitor.
+19. **capm.11, 220 errors** (MiM to unrelated m3 under 1.34 um): the array's slot pitch was 12.4 um and
+   the channel stubs came too close to the next column. Fix: vertical pitch unit + 1.6 um, channel 4.6 um.
+20. **met4.5b, 918 errors**: Tcl integer division (11 / 2 = 5) shifted the dummies' m4 bridges and the
+   channels by 0.5 um. Fix: every halving is written / 2.0.
+21. **met1.2 notches of 5 nm at dummy ends**: generator cells were placed at origins rounded to the
+   5 nm grid while the script's own geometry used the unrounded ones. Fix: origins rounded first.
+22. **LVS: 18 pfet_01v8 against 9, 72 nets against 47**: some via1s had no cut. Magic puts cuts on a
+   10 nm grid, and a 0.26 um via1 area has no room for one when its edge falls on an odd 5 nm. Fix:
+   via1 areas of 0.28 um.
+23. **Magic DRC: P+ poly.1a, 4 errors** on the gate stoppers (res_high_po W 2.85 L 0.5, the kit's
+   least length): Magic reads the GDS back with each terminal grown 0.08 um into the body, leaving
+   0.34 um of xhrpoly against its 0.35 um rule; KLayout's deck passes them. Fix: L 0.51 um in ota.sch
+   and in the layout script (R 1% higher), and in the loop bench's replica of the stopper.
+24. **Ports shorted in LVS** (vbcm with ooutp, ibp with ooutn, then osump with osumn) in the first
+   two-stack layout: tracks of both stacks ran to trunks at the same height in the shared channel, and
+   the m4 joints put m2 pads on trunks that the other stack's tracks cross. Fix: each stack's trunks in
+   its own half of the channel, nets of both stacks joined by m4 straps reached by via3 alone.
+25. **Two `signoff sim` runs started together in one project folder**: one of them simulated the
+   schematic ota (pm_int1 75.35 deg against 71.35 extracted). Runs in one folder are started one at a
+   time; the sign-off run itself is one process.
+26. **The planted booster fault no longer moved the gain** once the benches simulated the drawn ota
+   (ota_dc at tt on a patched copy: 87.86 dB, the clean figure): a slip in ota.sch alone leaves the
+   layout as it was. Fix: the patch makes the same slip in the layout script's device table and its
+   build is `make build layout`; on a copy the gain fell to 67.35 dB at tt.
