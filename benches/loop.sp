@@ -1,5 +1,8 @@
 loop: loop gains of both integrators in both phases, their gain boosters and cm loops
 
+.include ../spice/integrator1.sp
+.include ../spice/integrator2.sp
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -29,173 +32,57 @@ rp2db p2bs p2db 50
 vlo lo 0 0
 vhi hi 0 {vdd}
 
-* neighbours seen through real source impedances: the input, y2 for cg, y1 for cs2
+* input through its 100 ohm source; each integrator is the other's neighbour, as in the modulator
 vin inpsrc 0 0.9
 rinp inpsrc insp 100
 rinn inpsrc insn 100
-vy2 y2s 0 0.9
-ry2p y2s y2sp 1k
-ry2n y2s y2sn 1k
-vy1 y1s 0 0.9
-ry1p y1s y1sp 100
-ry1n y1s y1sn 100
-* int1: ota, cf1 20 units, cs1 8 units, cg, switches; main probe between o1 and y1
-xo1 vdd vss s1n s1p o1p o1n cmc1 vbcm1 ibn1 ibp1 ota
+
+* int1 as in the modulator, its loop opened at the ota's outputs: main probe between o1 and y1,
+* cm probe between the cmfb's output (cms1) and the ota's cmc pin (cmc1)
+xi1 vdd vss insp insn vrefp vrefn vcm vcmi y2p y2n y1p y1n ibn1 ibp1
++ p1 p1b p1d p1db p2 p2b p2d p2db p2d p2db lo hi s1p s1n s1p s1n o1p o1n cms1 cmc1 integrator1_open
 vm1p y1p o1p dc 0 ac 0
 vm1n y1n o1n dc 0 ac 0 180
 im1p 0 y1p dc 0 ac 0
 im1n 0 y1n dc 0 ac 0 180
-xcf1p1 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p2 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p3 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p4 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p5 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p6 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p7 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p8 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p9 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p10 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p11 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p12 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p13 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p14 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p15 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p16 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p17 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p18 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p19 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1p20 s1p y1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n1 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n2 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n3 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n4 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n5 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n6 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n7 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n8 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n9 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n10 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n11 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n12 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n13 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n14 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n15 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n16 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n17 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n18 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n19 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf1n20 s1n y1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1p1 t1p b1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1p2 t1p b1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1p3 t1p b1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1p4 t1p b1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1p5 t1p b1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1p6 t1p b1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1p7 t1p b1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1p8 t1p b1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1n1 t1n b1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1n2 t1n b1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1n3 t1n b1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1n4 t1n b1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1n5 t1n b1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1n6 t1n b1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1n7 t1n b1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs1n8 t1n b1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcgp s1p g1p sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1
-xcgn s1n g1n sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1
-xtot1p t1p s1p p2 p2b vdd vss tg_ota
-xtot1n t1n s1n p2 p2b vdd vss tg_ota
-xtos1p t1p vcmi p1 p1b vdd vss tg_ota
-xtos1n t1n vcmi p1 p1b vdd vss tg_ota
-xtis1p b1p insp p1d p1db vdd vss tg_in
-xtis1n b1n insn p1d p1db vdd vss tg_in
-xtdp1p b1p vrefp p2d p2db vdd vss tg_in
-xtdp1n b1n vrefn p2d p2db vdd vss tg_in
-xtdn1p b1p vrefn lo hi vdd vss tg_in
-xtdn1n b1n vrefp lo hi vdd vss tg_in
-xtgv1p g1p vcm p2d p2db vdd vss tg_small
-xtgv1n g1n vcm p2d p2db vdd vss tg_small
-xtgs1p g1p y2sn p1 p1b vdd vss tg_small
-xtgs1n g1n y2sp p1 p1b vdd vss tg_small
-* int2's sampling capacitor on y1 in p1
-xtl1p y1p l1p p1d p1db vdd vss tg_small
-xtl1n y1n l1n p1d p1db vdd vss tg_small
-xcl1p1 l1t l1p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcl1n1 l1tn l1n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xtlt1p l1t vcmi p1 p1b vdd vss tg_small
-xtlt1n l1tn vcmi p1 p1b vdd vss tg_small
-xtlr1p l1p vrefp p2d p2db vdd vss tg_small
-xtlr1n l1n vrefn p2d p2db vdd vss tg_small
-* cmfb cell; its cmc output (cms1) is probed before the ota's cmc pin, dc held by a servo through a large inductor
-xcmfb1 vdd vss y1p y1n cms1 vbcm1 vcm p1 p1b p2 p2b cmfb
-bcmdc1 cmd1 0 v=v(vbcm1)+10*((v(y1p)+v(y1n))/2-v(vcm))
-lcm1 cmd1 cms1 1g
 vc1 cmc1 cms1 dc 0 ac 0
 ic1 0 cmc1 dc 0 ac 0
+* the cmfb has no dc path: a servo through a large inductor holds the cm at dc only
+bcmdc1 cmd1 0 v=v(xi1.vbcm)+10*((v(y1p)+v(y1n))/2-v(vcm))
+lcm1 cmd1 cms1 1g
 * dc path of the summing nodes, open above 1 kHz
 bdc1p d1p 0 v=v(vcmi)+(v(y1p)-v(y1n))/2
 bdc1n d1n 0 v=v(vcmi)-(v(y1p)-v(y1n))/2
 ldc1p d1p s1p 1g
 ldc1n d1n s1n 1g
-* int2: the same ota at half bias, cf2 4 units, cs2 1 unit, cl2 3 units a side and the comparator
-xo2 vdd vss s2n s2p o2p o2n cmc2 vbcm2 ibn2 ibp2 ota
+
+* int2 on y1, likewise opened; its load: cl2 in its core, the comparator, int1's cg in p1
+xi2 vdd vss y1p y1n vrefp vrefn vcm vcmi y2p y2n ibn2 ibp2
++ p1 p1b p1d p1db p2 p2b p2d p2db p2d p2db lo hi s2p s2n s2p s2n o2p o2n cms2 cmc2 integrator2_open
 vm2p y2p o2p dc 0 ac 0
 vm2n y2n o2n dc 0 ac 0 180
 im2p 0 y2p dc 0 ac 0
 im2n 0 y2n dc 0 ac 0 180
-xcf2p1 s2p y2p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf2p2 s2p y2p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf2p3 s2p y2p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf2p4 s2p y2p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf2n1 s2n y2n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf2n2 s2n y2n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf2n3 s2n y2n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcf2n4 s2n y2n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs2p1 t2p b2p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcs2n1 t2n b2n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcl2p1 y2p vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcl2p2 y2p vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcl2p3 y2p vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcl2n1 y2n vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcl2n2 y2n vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xcl2n3 y2n vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-xtot2p t2p s2p p2 p2b vdd vss tg_small
-xtot2n t2n s2n p2 p2b vdd vss tg_small
-xtos2p t2p vcmi p1 p1b vdd vss tg_small
-xtos2n t2n vcmi p1 p1b vdd vss tg_small
-xtis2p b2p y1sp p1d p1db vdd vss tg_small
-xtis2n b2n y1sn p1d p1db vdd vss tg_small
-xtdp2p b2p vrefp p2d p2db vdd vss tg_small
-xtdp2n b2n vrefn p2d p2db vdd vss tg_small
-xtdn2p b2p vrefn lo hi vdd vss tg_small
-xtdn2n b2n vrefp lo hi vdd vss tg_small
-* comparator in reset, and int1's cg sampling y2 in p1
-xcmp vdd vss y2p y2n lo q qb comparator
-xtg2p y2n g2p p1 p1b vdd vss tg_small
-xtg2n y2p g2n p1 p1b vdd vss tg_small
-xcg2p g2p vcmi sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1
-xcg2n g2n vcmi sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1
-* cmfb cell; its cmc output (cms2) is probed before the ota's cmc pin, dc held by a servo through a large inductor
-xcmfb2 vdd vss y2p y2n cms2 vbcm2 vcm p1 p1b p2 p2b cmfb
-bcmdc2 cmd2 0 v=v(vbcm2)+10*((v(y2p)+v(y2n))/2-v(vcm))
-lcm2 cmd2 cms2 1g
 vc2 cmc2 cms2 dc 0 ac 0
 ic2 0 cmc2 dc 0 ac 0
-* dc path of the summing nodes, open above 1 kHz
+bcmdc2 cmd2 0 v=v(xi2.vbcm)+10*((v(y2p)+v(y2n))/2-v(vcm))
+lcm2 cmd2 cms2 1g
 bdc2p d2p 0 v=v(vcmi)+(v(y2p)-v(y2n))/2
 bdc2n d2n 0 v=v(vcmi)-(v(y2p)-v(y2n))/2
 ldc2p d2p s2p 1g
 ldc2n d2n s2n 1g
+* comparator in reset
+xcmp vdd vss y2p y2n lo q qb comparator
+
 * booster probes: the ota's gate stoppers split each booster from its cascode gate
-ibvn1 xo1.gnbp xo1.gnp dc 0 ac 0
-iban1 0 xo1.gnbp dc 0 ac 0
-ibvp1 xo1.gpbp xo1.gpp dc 0 ac 0
-ibap1 0 xo1.gpbp dc 0 ac 0
-* booster probes: the ota's gate stoppers split each booster from its cascode gate
-ibvn2 xo2.gnbp xo2.gnp dc 0 ac 0
-iban2 0 xo2.gnbp dc 0 ac 0
-ibvp2 xo2.gpbp xo2.gpp dc 0 ac 0
-ibap2 0 xo2.gpbp dc 0 ac 0
+ibvn1 xi1.xcore.x1.gnbp xi1.xcore.x1.gnp dc 0 ac 0
+iban1 0 xi1.xcore.x1.gnbp dc 0 ac 0
+ibvp1 xi1.xcore.x1.gpbp xi1.xcore.x1.gpp dc 0 ac 0
+ibap1 0 xi1.xcore.x1.gpbp dc 0 ac 0
+ibvn2 xi2.xcore.xota.gnbp xi2.xcore.xota.gnp dc 0 ac 0
+iban2 0 xi2.xcore.xota.gnbp dc 0 ac 0
+ibvp2 xi2.xcore.xota.gpbp xi2.xcore.xota.gpp dc 0 ac 0
+ibap2 0 xi2.xcore.xota.gpbp dc 0 ac 0
 * replica of the gate stopper, for the probe's current
 vrr rr 0 dc 0 ac 1
 xrr rr 0 vss sky130_fd_pr__res_high_po W=2.85 L=0.5 mult=1
@@ -250,8 +137,8 @@ alter @iban1[acmag] = 1
 ac dec 20 10k 10g
 alter @iban1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xo1.gnbp) / ({$pv}.v(xo1.gnbp) + rst)
-let iload = (v(xo1.gnbp) - v(xo1.gnp)) / rst
+let tv = -{$pv}.v(xi1.xcore.x1.gnbp) / ({$pv}.v(xi1.xcore.x1.gnbp) + rst)
+let iload = (v(xi1.xcore.x1.gnbp) - v(xi1.xcore.x1.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int1_p2.dat t
@@ -264,8 +151,8 @@ alter @ibap1[acmag] = 1
 ac dec 20 10k 10g
 alter @ibap1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xo1.gpbp) / ({$pv}.v(xo1.gpbp) + rst)
-let iload = (v(xo1.gpbp) - v(xo1.gpp)) / rst
+let tv = -{$pv}.v(xi1.xcore.x1.gpbp) / ({$pv}.v(xi1.xcore.x1.gpbp) + rst)
+let iload = (v(xi1.xcore.x1.gpbp) - v(xi1.xcore.x1.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int1_p2.dat t
@@ -278,8 +165,8 @@ alter @iban2[acmag] = 1
 ac dec 20 10k 10g
 alter @iban2[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xo2.gnbp) / ({$pv}.v(xo2.gnbp) + rst)
-let iload = (v(xo2.gnbp) - v(xo2.gnp)) / rst
+let tv = -{$pv}.v(xi2.xcore.xota.gnbp) / ({$pv}.v(xi2.xcore.xota.gnbp) + rst)
+let iload = (v(xi2.xcore.xota.gnbp) - v(xi2.xcore.xota.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int2_p2.dat t
@@ -292,8 +179,8 @@ alter @ibap2[acmag] = 1
 ac dec 20 10k 10g
 alter @ibap2[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xo2.gpbp) / ({$pv}.v(xo2.gpbp) + rst)
-let iload = (v(xo2.gpbp) - v(xo2.gpp)) / rst
+let tv = -{$pv}.v(xi2.xcore.xota.gpbp) / ({$pv}.v(xi2.xcore.xota.gpbp) + rst)
+let iload = (v(xi2.xcore.xota.gpbp) - v(xi2.xcore.xota.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int2_p2.dat t
@@ -368,8 +255,8 @@ alter @iban1[acmag] = 1
 ac dec 20 10k 10g
 alter @iban1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xo1.gnbp) / ({$pv}.v(xo1.gnbp) + rst)
-let iload = (v(xo1.gnbp) - v(xo1.gnp)) / rst
+let tv = -{$pv}.v(xi1.xcore.x1.gnbp) / ({$pv}.v(xi1.xcore.x1.gnbp) + rst)
+let iload = (v(xi1.xcore.x1.gnbp) - v(xi1.xcore.x1.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int1_p1.dat t
@@ -382,8 +269,8 @@ alter @ibap1[acmag] = 1
 ac dec 20 10k 10g
 alter @ibap1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xo1.gpbp) / ({$pv}.v(xo1.gpbp) + rst)
-let iload = (v(xo1.gpbp) - v(xo1.gpp)) / rst
+let tv = -{$pv}.v(xi1.xcore.x1.gpbp) / ({$pv}.v(xi1.xcore.x1.gpbp) + rst)
+let iload = (v(xi1.xcore.x1.gpbp) - v(xi1.xcore.x1.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int1_p1.dat t
@@ -396,8 +283,8 @@ alter @iban2[acmag] = 1
 ac dec 20 10k 10g
 alter @iban2[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xo2.gnbp) / ({$pv}.v(xo2.gnbp) + rst)
-let iload = (v(xo2.gnbp) - v(xo2.gnp)) / rst
+let tv = -{$pv}.v(xi2.xcore.xota.gnbp) / ({$pv}.v(xi2.xcore.xota.gnbp) + rst)
+let iload = (v(xi2.xcore.xota.gnbp) - v(xi2.xcore.xota.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int2_p1.dat t
@@ -410,8 +297,8 @@ alter @ibap2[acmag] = 1
 ac dec 20 10k 10g
 alter @ibap2[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xo2.gpbp) / ({$pv}.v(xo2.gpbp) + rst)
-let iload = (v(xo2.gpbp) - v(xo2.gpp)) / rst
+let tv = -{$pv}.v(xi2.xcore.xota.gpbp) / ({$pv}.v(xi2.xcore.xota.gpbp) + rst)
+let iload = (v(xi2.xcore.xota.gpbp) - v(xi2.xcore.xota.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int2_p1.dat t

@@ -1,10 +1,11 @@
 * first integrator: int1_core with its switches, cmfb and the resonator path
 
-.subckt integrator1 vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn ibn ibp
-+ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
+* the ota's own pins (osump osumn ooutp ooutn) and the ota's cm control (ocmc) stay apart from the
+* plates and from the cmfb's output (cmc), so that the loop and noise benches open the loop here
+.subckt integrator1_open vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn ibn ibp
++ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb sump sumn osump osumn ooutp ooutn cmc ocmc
 
-* the ota's own pins joined to the plates here; benches break the loop between them
-xcore vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn sump sumn outp outn int1_core
+xcore vdd vss sump sumn outp outn ocmc vbcm ibn ibp stp stn sbp sbn gbp gbn osump osumn ooutp ooutn int1_core
 
 * input sampled on the bottom plates, opened after the top plates
 xinp inp sbp p1d p1db vdd vss tg_in
@@ -29,4 +30,10 @@ xrescp vcm gbp p2d p2db vdd vss tg_small
 xrescn vcm gbn p2d p2db vdd vss tg_small
 
 xcm vdd vss outp outn cmc vbcm vcm p1 p1b p2 p2b cmfb
+.ends integrator1_open
+
+.subckt integrator1 vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn ibn ibp
++ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
+xopen vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn ibn ibp
++ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb sump sumn sump sumn outp outn cmc cmc integrator1_open
 .ends integrator1

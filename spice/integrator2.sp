@@ -1,9 +1,9 @@
 * second integrator: the same ota at half bias, cs2 0.25 pF, cf2 1.0 pF, cl2 0.8 pF a side
 
-.subckt integrator2 vdd vss inp inn vrefp vrefn vcm vcmi outp outn ibn ibp
-+ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
+* core: ota and capacitors, with the same loop-break ports as int1_core (no cg)
+.subckt int2_core vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn osump osumn ooutp ooutn
 
-xota vdd vss sumn sump outp outn cmc vbcm ibn ibp ota
+xota vdd vss osumn osump ooutp ooutn cmc vbcm ibn ibp ota
 
 * cs2: one 11 x 11 um unit a side, top plate on the ota side
 xcsp stp sbp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -22,6 +22,13 @@ xcfn4 sumn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * cl2: sets int2's phase margin to int1's (half gm, higher feedback factor)
 xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends int2_core
+
+* the ota's own pins and cm control apart, as in integrator1_open
+.subckt integrator2_open vdd vss inp inn vrefp vrefn vcm vcmi outp outn ibn ibp
++ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb sump sumn osump osumn ooutp ooutn cmc ocmc
+
+xcore vdd vss sump sumn outp outn ocmc vbcm ibn ibp stp stn sbp sbn osump osumn ooutp ooutn int2_core
 
 xinp inp sbp p1d p1db vdd vss tg_small
 xinn inn sbn p1d p1db vdd vss tg_small
@@ -37,4 +44,10 @@ xtopsp stp sump p2 p2b vdd vss tg_small
 xtopsn stn sumn p2 p2b vdd vss tg_small
 
 xcm vdd vss outp outn cmc vbcm vcm p1 p1b p2 p2b cmfb
+.ends integrator2_open
+
+.subckt integrator2 vdd vss inp inn vrefp vrefn vcm vcmi outp outn ibn ibp
++ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
+xopen vdd vss inp inn vrefp vrefn vcm vcmi outp outn ibn ibp
++ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb sump sumn sump sumn outp outn cmc cmc integrator2_open
 .ends integrator2
