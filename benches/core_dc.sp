@@ -1,72 +1,76 @@
-core_dc: int1_core alone, the ota's gain over the output range, bias from bench sources
+core_dc: int1_core alone, its ota's gain over +-0.5 V differential output and its input offset, bias from the bench
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* bias as biasgen gives it at tt, each through a source impedance
+* bias currents as biasgen gives them: 10 uA into ibn, 10 uA out of ibp, each with a source's 20 mohm
 iibn vdd ibn 10u
 ribn vdd ibn 20meg
-iibp ibp vss 10u
-ribp ibp vss 20meg
-vvcmi vcmis 0 0.98
-rvcmi vcmis vcmi 10k
-vvcm vcms 0 0.9
-rvcm vcms vcm 10k
+iibp ibp 0 10u
+ribp ibp 0 20meg
+
+* references, vcm and the ota's input common mode from the bench; vcmi tracks the supply as the
+* replica in biasgen does (0.98 V at 1.8 V)
 vrefp refp 0 1.05
 rrefp refp vrefp 10
 vrefn refn 0 0.75
 rrefn refn vrefn 10
+vvcm vcms 0 0.9
+rvcm vcms vcm 10k
+rcmi1 vdd vcmi 45.6k
+rcmi2 vcmi 0 54.4k
 
-* int1 in its integrating-phase load: cs1 bottom plates on the references, cg on vcm
-xdut vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn sump sumn outp outn int1_core
-* cs1 and cg top plates joined to the summing nodes through the p2 switch's on resistance
-rstp stp sump 300
-rstn stn sumn 300
-rsbp sbp vrefp 200
-rsbn sbn vrefn 200
-rgbp gbp vcm 500
-rgbn gbn vcm 500
-ccmfb1 outp vss 0.3p
-ccmfb2 outn vss 0.3p
+* integrating-phase connections: cs1's top plates on the summing nodes, its bottom plates on the
+* references, cg's bottom plates on vcm; the ota's own pins joined to the plates
+xdut vdd vss sump sumn outp outn cmc vbcm ibn ibp sump sumn vrefp vrefn vcm vcm sump sumn outp outn int1_core
 
-* high-gain loop: the output difference is held at vtarget by feeding it back, inverted, to the inputs
-* through 1 kohm; the gain is read as vod/vid at the ota pins
+* stand-in for the switched-capacitor cmfb, which has no dc path: the ota_dc bench shows the two
+* give the same gain
+bcm 0 cmc i = 1m * (v(vbcm) + 10 * ((v(outp) + v(outn)) / 2 - v(vcm)) - v(cmc))
+
+* dc fixture: the summing nodes are held through 1 mohm so that vod sits at vtarget
+.param kfix=0.05
 vtarget vt 0 0
-eloopp fbp vcmi outn outp 0.5
-eloopn fbn vcmi outp outn 0.5
-etgtp fbp2 fbp vt 0 0.5
-etgtn fbn2 fbn vt 0 -0.5
+eloopp fbp vcmi outn outp {kfix/2}
+eloopn fbn vcmi outp outn {kfix/2}
+etgtp fbp2 fbp vt 0 {kfix/2}
+etgtn fbn2 fbn vt 0 {-kfix/2}
 vacp fbp2 acp dc 0 ac 0.5
 vacn fbn2 acn dc 0 ac -0.5
-rfbp acp sumn 1k
-rfbn acn sump 1k
-
-* the switched-capacitor cmfb has no dc path: this servo is the bench's stand-in for it at dc
-bcmfb cmc 0 v=v(vbcm)+10*((v(outp)+v(outn))/2-v(vcm))
+rfbp acp sumn 1meg
+rfbn acn sump 1meg
+* a floor conductance on every node, for the operating point
+.option rshunt=1e12
 
 .control
-let gmin_db = 1000
-let vlist = vector(21)/20 - 0.5
+* .op and .ac at 21 output levels, 1% past each nominal level so the ends cover +-0.5 V
+let gain_min = 1000
+let vlist = 1.01 * (vector(21) / 20 - 0.5)
 let k = 0
 while k < 21
   alter vtarget dc = vlist[k]
   op
+  let vod_op = v(outp) - v(outn)
+  echo "vod $&vod_op"
   ac lin 1 0.1 0.1
   let adb = db((v(outp) - v(outn)) / (v(sumn) - v(sump)))
-  if adb < gmin_db
-    let gmin_db = adb
+  echo "gain_db $&adb"
+  if adb < gain_min
+    let gain_min = adb
   end
   let k = k + 1
 end
+set gain_min = "$&gain_min"
+
+* input offset at vod = 0
 alter vtarget dc = 0
 op
+let offset = 1000 * (v(sumn) - v(sump))
 let head_n = v(xdut.x1.tn)
 let head_p = v(vdd) - v(xdut.x1.tp)
-let tail_headroom_mv = 1000*head_n
-if head_p < head_n
-  let tail_headroom_mv = 1000*head_p
-end
-echo "gain_min_db = $&gmin_db"
-echo "tail_headroom_mv = $&tail_headroom_mv"
+echo "vcmi $&v(vcmi) head_n $&head_n head_p $&head_p"
+
+echo "gain_min_db = $gain_min"
+echo "offset_mv = $&offset"
 .endc
 .end
