@@ -5,7 +5,7 @@ LEAVES = $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run build test pytest signoff pending tools crossings dc-sweep layout layout-plot clean
+.PHONY: all run build test pytest signoff pending tools crossings dc-sweep layout extracted layout-plot clean
 
 all: run
 
@@ -24,14 +24,14 @@ build/xschem/%.spice: design/%.sch $(wildcard design/*.sch design/*.sym)
 	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@test -s $@
 
-run: build layout
+run: build extracted
 	signoff sim signoff/caelum.toml dc --corner tt --samples 0
 
 # each block's shortest bench at the crossings of crossings/crossings.toml, outside CI;
 # the table lands in build/crossings/spec/table.md
 CROSSINGS = ff_hot_lv,ff_cold,ff_cold_lv,ss_cold_hv,ss_cold_plow,ss_hot_plow,ff_cold_phigh,ff_hot_phigh
 CROSSING_BENCHES = ota_dc loop noise settle clocks switches bias cmfb comp startup dc
-crossings: build layout
+crossings: build extracted
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  -j $(JOBS) --out build/crossings
 	@cat build/crossings/spec/table.md
@@ -39,7 +39,7 @@ crossings: build layout
 # dc transfer over the stable range, both signs of each level, outside CI;
 # the table lands in build/dc_sweep/spec/table.md
 DC_LEVELS = 0.0071,0.0233,0.0619,0.1237,0.1873,0.2121
-dc-sweep: build layout
+dc-sweep: build extracted
 	signoff sim signoff/caelum.toml dc --corner tt,ss_hot,ff_hot --samples 0 --at vdc=$(DC_LEVELS) \
 	  -j $(JOBS) --out build/dc_sweep
 	@cat build/dc_sweep/spec/table.md
@@ -47,7 +47,7 @@ dc-sweep: build layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build layout
+signoff: build extracted
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
@@ -61,6 +61,11 @@ layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/int1_core.tcl </dev/null
 	@test -s build/layout/int1_core.gds
+
+# their extracted netlists, fingers merged, are what the modulator's benches simulate
+extracted: build layout
+	signoff extract signoff/int1_core.toml int1_core ota --to build/extracted --out build/signoff/extract
+	for cell in int1_core ota; do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # PYTHON_EXE is a Python with the klayout module
 layout-plot: layout
