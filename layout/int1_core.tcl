@@ -5,54 +5,54 @@
 # ---- sizes, from design/ota.sch and design/int1_core.sch
 # name model W L nf drain gate source body
 set devices {
-  MBN   nfet_01v8     8    1    1  ibn   ibn   vss  vss
-  MSF   nfet_01v8     8    1    1  vbs   ibn   vss  vss
-  MTN   nfet_01v8     160  1    20 tn    ibn   vss  vss
-  MRN3  nfet_01v8     8    1    1  vrn   ibn   vss  vss
-  MRP0  nfet_01v8     8    1    1  gdp   ibn   vss  vss
-  MBPTp nfet_01v8     32   1    4  bptp  ibn   vss  vss
-  MBPTn nfet_01v8     32   1    4  bptn  ibn   vss  vss
-  MRN1  nfet_01v8     1    2    1  gdn   gdn   vss  vss
-  MRN2  nfet_01v8     20   1    2  vdd   gdn   vrn  vss
-  MBP1p nfet_01v8     5    0.5  1  bpdp  vrp   bptp vss
-  MBP2p nfet_01v8     5    0.5  1  gpbp  fpp   bptp vss
-  MBP1n nfet_01v8     5    0.5  1  bpdn  vrp   bptn vss
-  MBP2n nfet_01v8     5    0.5  1  gpbn  fpn   bptn vss
-  MCD   nfet_01v8_lvt 3.15 3    1  vbcm  vbcm  vss  vss
-  MN1   nfet_01v8_lvt 200  0.5  20 fpn   inp   tn   vss
-  MN2   nfet_01v8_lvt 200  0.5  20 fpp   inn   tn   vss
-  MCNP  nfet_01v8_lvt 90   0.35 9  outp  gnp   fnp  vss
-  MCNN  nfet_01v8_lvt 90   0.35 9  outn  gnn   fnn  vss
-  MKP   nfet_01v8_lvt 60   3    6  fnp   cmc   vss  vss
-  MKN   nfet_01v8_lvt 60   3    6  fnn   cmc   vss  vss
-  MBN3p nfet_01v8_lvt 4    1    1  bndp  bndp  vss  vss
-  MBN4p nfet_01v8_lvt 4    1    1  gnbp  bndp  vss  vss
-  MBN3n nfet_01v8_lvt 4    1    1  bndn  bndn  vss  vss
-  MBN4n nfet_01v8_lvt 4    1    1  gnbn  bndn  vss  vss
-  MSD   pfet_01v8     14.4 1.5  1  vbs   vbs   vdd  vdd
-  MSP   pfet_01v8     360  1.5  36 fpp   vbs   vdd  vdd
-  MSN   pfet_01v8     360  1.5  36 fpn   vbs   vdd  vdd
-  MRP1  pfet_01v8     6    2    1  gdp   gdp   vdd  vdd
-  MRP2  pfet_01v8     40   1    4  vss   gdp   vrp  vrp
-  MBN1p pfet_01v8     10   0.5  2  bndp  vrn   bntp vdd
-  MBN2p pfet_01v8     10   0.5  2  gnbp  fnp   bntp vdd
-  MBN1n pfet_01v8     10   0.5  2  bndn  vrn   bntn vdd
-  MBN2n pfet_01v8     10   0.5  2  gnbn  fnn   bntn vdd
-  MBP   pfet_01v8_lvt 20   2    2  ibp   ibp   vdd  vdd
-  MCF   pfet_01v8_lvt 20   2    2  vbcm  ibp   vdd  vdd
-  MTP   pfet_01v8_lvt 200  2    20 tp    ibp   vdd  vdd
-  MRN0  pfet_01v8_lvt 20   2    2  gdn   ibp   vdd  vdd
-  MRP3  pfet_01v8_lvt 20   2    2  vrp   ibp   vdd  vdd
-  MBNTp pfet_01v8_lvt 80   2    8  bntp  ibp   vdd  vdd
-  MBNTn pfet_01v8_lvt 80   2    8  bntn  ibp   vdd  vdd
-  MP1   pfet_01v8_lvt 300  0.5  30 fnn   inp   tp   tp
-  MP2   pfet_01v8_lvt 300  0.5  30 fnp   inn   tp   tp
-  MCPP  pfet_01v8_lvt 200  0.42 20 outp  gpp   fpp  vdd
-  MCPN  pfet_01v8_lvt 200  0.42 20 outn  gpn   fpn  vdd
-  MBP3p pfet_01v8_lvt 4    1    1  bpdp  bpdp  vdd  vdd
-  MBP4p pfet_01v8_lvt 4    1    1  gpbp  bpdp  vdd  vdd
-  MBP3n pfet_01v8_lvt 4    1    1  bpdn  bpdn  vdd  vdd
-  MBP4n pfet_01v8_lvt 4    1    1  gpbn  bpdn  vdd  vdd
+  MBN   nfet_01v8     8     1    1  ibn   ibn   vss  vss
+  MSF   nfet_01v8     8     1    1  vbs   ibn   vss  vss
+  MTN   nfet_01v8     384   1    48 tn    ibn   vss  vss
+  MRN3  nfet_01v8     8     1    1  vrn   ibn   vss  vss
+  MRP0  nfet_01v8     8     1    1  gdp   ibn   vss  vss
+  MBPTp nfet_01v8     64    1    8  bptp  ibn   vss  vss
+  MBPTn nfet_01v8     64    1    8  bptn  ibn   vss  vss
+  MRN1  nfet_01v8     1     2.5  1  gdn   gdn   vss  vss
+  MRN2  nfet_01v8     20    1    2  vdd   gdn   vrn  vss
+  MBP1p nfet_01v8     10    1    2  bpdp  vrp   bptp vss
+  MBP2p nfet_01v8     10    1    2  gpbp  fpp   bptp vss
+  MBP1n nfet_01v8     10    1    2  bpdn  vrp   bptn vss
+  MBP2n nfet_01v8     10    1    2  gpbn  fpn   bptn vss
+  MCD   nfet_01v8_lvt 3     3    1  vbcm  vbcm  vss  vss
+  MN1   nfet_01v8_lvt 480   0.35 48 fpn   inp   tn   vss
+  MN2   nfet_01v8_lvt 480   0.35 48 fpp   inn   tn   vss
+  MCNP  nfet_01v8_lvt 126   0.35 14 outp  gnp   fnp  vss
+  MCNN  nfet_01v8_lvt 126   0.35 14 outn  gnn   fnn  vss
+  MKP   nfet_01v8_lvt 72    3    8  fnp   cmc   vss  vss
+  MKN   nfet_01v8_lvt 72    3    8  fnn   cmc   vss  vss
+  MBN3p nfet_01v8_lvt 4     1    1  bndp  bndp  vss  vss
+  MBN4p nfet_01v8_lvt 4     1    1  gnbp  bndp  vss  vss
+  MBN3n nfet_01v8_lvt 4     1    1  bndn  bndn  vss  vss
+  MBN4n nfet_01v8_lvt 4     1    1  gnbn  bndn  vss  vss
+  MSD   pfet_01v8     9.6   1    1  vbs   vbs   vdd  vdd
+  MSP   pfet_01v8     364.8 1    38 fpp   vbs   vdd  vdd
+  MSN   pfet_01v8     364.8 1    38 fpn   vbs   vdd  vdd
+  MRP1  pfet_01v8     6     2    1  gdp   gdp   vdd  vdd
+  MRP2  pfet_01v8     40    1    4  vss   gdp   vrp  vrp
+  MBN1p pfet_01v8     10    0.5  2  bndp  vrn   bntp vdd
+  MBN2p pfet_01v8     10    0.5  2  gnbp  fnp   bntp vdd
+  MBN1n pfet_01v8     10    0.5  2  bndn  vrn   bntn vdd
+  MBN2n pfet_01v8     10    0.5  2  gnbn  fnn   bntn vdd
+  MBP   pfet_01v8_lvt 20    2    2  ibp   ibp   vdd  vdd
+  MCF   pfet_01v8_lvt 20    2    2  vbcm  ibp   vdd  vdd
+  MTP   pfet_01v8_lvt 400   2    40 tp    ibp   vdd  vdd
+  MRN0  pfet_01v8_lvt 20    2    2  gdn   ibp   vdd  vdd
+  MRP3  pfet_01v8_lvt 20    2    2  vrp   ibp   vdd  vdd
+  MBNTp pfet_01v8_lvt 160   2    16 bntp  ibp   vdd  vdd
+  MBNTn pfet_01v8_lvt 160   2    16 bntn  ibp   vdd  vdd
+  MP1   pfet_01v8_lvt 300   0.5  30 fnn   inp   tp   tp
+  MP2   pfet_01v8_lvt 300   0.5  30 fnp   inn   tp   tp
+  MCPP  pfet_01v8_lvt 360   0.42 36 outp  gpp   fpp  vdd
+  MCPN  pfet_01v8_lvt 360   0.42 36 outn  gpn   fpn  vdd
+  MBP3p pfet_01v8_lvt 16    1    2  bpdp  bpdp  vdd  vdd
+  MBP4p pfet_01v8_lvt 16    1    2  gpbp  bpdp  vdd  vdd
+  MBP3n pfet_01v8_lvt 16    1    2  bpdn  bpdn  vdd  vdd
+  MBP4n pfet_01v8_lvt 16    1    2  gpbn  bpdn  vdd  vdd
 }
 # res_high_po: name W L top bottom
 # hazard: Magic reads a 0.5 um body back from GDS as 0.34 um, under its 0.35 um rule; 0.51 passes
@@ -62,11 +62,13 @@ set resistors {
   RGNn 2.85 0.51 gnbn gnn
   RGPn 2.85 0.51 gpbn gpn
 }
-# cap_mim_m3_1 units: side of a unit, units a side; Cg is one small unit a side
-set cap_unit 11
+# cap_mim_m3_1 units: side of a unit, units a side; Cg is one small unit a side; the ota's output
+# load is cc_units of cc_unit a side
+set cap_unit 15.6
 set cs1_units 8
 set cf1_units 20
-set cg_unit 2.3
+set cg_unit 3.36
+set cc_unit 22
 set cc_units 4
 # the array's core columns, F for Cf1 and S for Cs1 (a1 = 2/5, so rows = cs1_units)
 set columns {F F S F S F F}
@@ -78,25 +80,27 @@ set columns {F F S F S F F}
 # units about their shared source, this row's share of them, dummies at both ends
 set stacks {
  {
-  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 0 2} {pfet_01v8 1.5 vbs MSD}}
-  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 1 2} {pfet_01v8 2 gdp MRP1}
-   {pfet_01v8 1 vrp MRP2*}}
-  {{pfet_01v8 1.5 units {MSP MSN} 0 2}}
-  {{pfet_01v8 1.5 units {MSP MSN} 1 2}}
-  {{pfet_01v8 0.5 units {MBN1p MBN2p} 0 1} {pfet_01v8_lvt 1 bpdp MBP3p MBP4p}
+  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 0 3}}
+  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 1 3} {pfet_01v8 2 gdp MRP1}}
+  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 2 3} {pfet_01v8 1 vrp MRP2*}}
+  {{pfet_01v8 1 units {MSP MSN} 0 2} {pfet_01v8 1 vbs MSD}}
+  {{pfet_01v8 1 units {MSP MSN} 1 2}}
+  {{pfet_01v8 0.5 units {MBN1p MBN2p} 0 1} {pfet_01v8_lvt 1 bpdp MBP3p MBP4p MBP4p MBP3p}
    {pfet_01v8_lvt 0.42 outp MCPP*} {pfet_01v8_lvt 0.42 outn MCPN*}
-   {pfet_01v8_lvt 1 gpbn MBP4n MBP3n} {pfet_01v8 0.5 units {MBN2n MBN1n} 0 1}}
+   {pfet_01v8_lvt 1 bpdn MBP3n MBP4n MBP4n MBP3n} {pfet_01v8 0.5 units {MBN2n MBN1n} 0 1}}
   {{pfet_01v8_lvt 0.5 units {MP1 MP2} 0 2}}
   {{pfet_01v8_lvt 0.5 units {MP1 MP2} 1 2}}
  } {
-  {{nfet_01v8 0.5 bpdp MBP1p MBP2p} {nfet_01v8_lvt 1 bndp MBN3p MBN4p}
+  {{nfet_01v8 1 bpdp MBP1p MBP2p MBP2p MBP1p} {nfet_01v8_lvt 1 bndp MBN3p MBN4p}
    {nfet_01v8_lvt 0.35 outp MCNP*} {nfet_01v8_lvt 0.35 fnn MCNN*}
-   {nfet_01v8_lvt 1 gnbn MBN4n MBN3n} {nfet_01v8 0.5 gpbn MBP2n MBP1n}}
-  {{nfet_01v8_lvt 0.5 units {MN1 MN2} 0 2}}
-  {{nfet_01v8_lvt 0.5 units {MN1 MN2} 1 2}}
-  {{nfet_01v8_lvt 3 units {MKP MKN} 0 1}}
-  {{nfet_01v8 1 ibn MBN MSF} {nfet_01v8 1 units {MTN MBPTp MBPTn} 0 1} {nfet_01v8 1 vrn MRN3 MRP0}}
-  {{nfet_01v8 1 vrn MRN2*} {nfet_01v8 2 gdn MRN1} {nfet_01v8_lvt 3 vbcm MCD} resistors}
+   {nfet_01v8_lvt 1 gnbn MBN4n MBN3n} {nfet_01v8 1 bpdn MBP1n MBP2n MBP2n MBP1n}}
+  {{nfet_01v8_lvt 0.35 units {MN1 MN2} 0 2}}
+  {{nfet_01v8_lvt 0.35 units {MN1 MN2} 1 2}}
+  {{nfet_01v8_lvt 3 units {MKP MKN} 0 2}}
+  {{nfet_01v8_lvt 3 units {MKP MKN} 1 2}}
+  {{nfet_01v8 1 ibn MBN MSF} {nfet_01v8 1 units {MTN MBPTp MBPTn} 0 2}}
+  {{nfet_01v8 1 units {MTN MBPTp MBPTn} 1 2} {nfet_01v8 1 vrn MRN3 MRP0}}
+  {{nfet_01v8 1 vrn MRN2*} {nfet_01v8 2.5 gdn MRN1} {nfet_01v8_lvt 3 vbcm MCD} resistors}
  }
 }
 # nets of the trunks, left to right; halves of a pair apart, inputs away from outputs
@@ -344,8 +348,8 @@ proc draw_mos {s x0 y0 yg ys} {
   }
 }
 
-# ---- the capacitor array: one grid of slots over both cells; the ota holds a ring column and its
-# load units' column, int1_core the core columns and the other ring column
+# ---- the capacitors: one grid of slots over both cells; the ota holds its load units' column,
+# int1_core the array: core columns within a dummy ring (two ring columns, two ring rows)
 # a unit's plates: bottom on an m3 stub to an m2 bus in the channel at its right, top by via4 to one of
 # two m5 lines over its column; dummies have their top plate bridged to the bottom on m4
 set rows_c $cs1_units
@@ -354,20 +358,22 @@ foreach {k n} {F cf1_units S cs1_units} {
   set have [expr {[llength [lsearch -all $columns $k]] * $rows_c}]
   if {$have != 2 * [set $n]} { error "the columns give $have units for $n, not [expr {2 * [set $n]}]" }
 }
-if {2 * $cc_units > $rows_c} { error "the load units do not fit a column" }
+# columns: pitch of a unit and a 6.46 um channel (capm.11 to the next column's stubs), rows a + 1.6
 set px [expr {$cap_unit + 1.86 + 4.6}]
 set py [expr {$cap_unit + 1.6}]
+set pyl [expr {$cc_unit + 1.6}]
 set scols [lsearch -all $columns S]
-# slot i: 0 ring, 1 load units, 2.. core columns, last ring; j: -1 and rows_c are ring rows
+# slot i: 0 the load units (p n n p, no ring), 1 ring, 2.. core columns, last ring;
+# j: -1 and rows_c are ring rows
 proc slot {i j} {
-  global rows_c columns scols cc_units
+  global rows_c columns scols
   set c [expr {$i - 2}]
   set core [expr {$j >= 0 && $j < $rows_c}]
-  set pol [expr {$rows_c % 4 == 0 ? ($j % 4 == 0 || $j % 4 == 3) : ($j + $c) % 2 == 0}]
+  set pol [expr {$rows_c % 4 == 0 || $i == 0 ? ($j % 4 == 0 || $j % 4 == 3) : ($j + $c) % 2 == 0}]
   set pn [expr {$pol ? "p" : "n"}]
+  if {$i == 0} { return [list load out$pn vss] }
   if {$j == -1 && $c == [lindex $scols 0]} { return {small stp gbp} }
   if {$j == -1 && $c == [lindex $scols end]} { return {small stn gbn} }
-  if {$i == 1 && $core && abs($j - ($rows_c - 1) / 2.0) < $cc_units} { return [list big out$pn vss] }
   if {!$core || $c < 0 || $c >= [llength $columns]} { return {dummy vss vss} }
   if {[lindex $columns $c] eq "F"} { return [list big sum$pn out$pn] }
   return [list big st$pn sb$pn]
@@ -376,29 +382,39 @@ proc slot {i j} {
 proc column_nets {i} {
   global columns scols
   set c [expr {$i - 2}]
-  if {$i == 1} { return {{outp outn} {vss}} }
+  if {$i == 0} { return {{outp outn} {vss}} }
   if {$c < 0 || $c >= [llength $columns]} { return {{} {vss}} }
   if {[lindex $columns $c] eq "F"} { return {{sump sumn} {outp vss outn}} }
   set g [expr {$c == [lindex $scols 0] ? "gbp" : $c == [lindex $scols end] ? "gbn" : ""}]
   return [list {stp stn} [concat sbp vss sbn $g]]
 }
-proc xslot {i} { expr {$::xarray + $i * $::px} }
-proc yslot {j} { expr {$::yarray + ($j + 1) * $::py} }
+proc side {i} { expr {$i ? $::cap_unit : $::cc_unit} }
+proc xslot {i} {
+  if {$i == 0} { return $::xarray }
+  expr {$::xarray + ($::cc_unit + $::cap_unit) / 2.0 + 1.86 + 4.6 + ($i - 1) * $::px}
+}
+# the load units' column stands on the array's lower edge
+proc yslot {i j} {
+  if {$i == 0} { return [expr {$::yarray + ($::cc_unit - $::cap_unit) / 2.0 + $j * $::pyl}] }
+  expr {$::yarray + ($j + 1) * $::py}
+}
+proc jrange {i} { expr {$i ? [list -1 $::rows_c] : [list 0 [expr {2 * $::cc_units - 1}]]} }
 proc xline {i k} { expr {[xslot $i] - 0.73 + ($k ? 2.6 : -2.6)} }
-proc xbus {i k} { expr {[xslot $i] + $::cap_unit / 2.0 + 1.43 + $k * 0.8} }
+proc xbus {i k} { expr {[xslot $i] + [side $i] / 2.0 + 1.43 + $k * 0.8} }
 # draws columns imin..imax; buses run down to ycoll(net), lines up to ytop(net)
 proc columns {imin imax} {
-  global rows_c cap_unit cg_unit
+  global cg_unit
   for {set i $imin} {$i <= $imax} {incr i} {
     lassign [column_nets $i] lines buses
     set lo {}; set hi {}
-    for {set j -1} {$j <= $rows_c} {incr j} {
+    lassign [jrange $i] jmin jmax
+    for {set j $jmin} {$j <= $jmax} {incr j} {
       lassign [slot $i $j] kind top bottom
-      set x [xslot $i]; set y [yslot $j]
+      set x [xslot $i]; set y [yslot $i $j]
       if {$kind eq "small"} {
         set x [expr {[xline $i [lsearch $lines $top]] + 0.73}]
         set a $cg_unit
-      } else { set a $cap_unit }
+      } else { set a [side $i] }
       place [generated sky130_fd_pr__cap_mim_m3_1 w $a l $a] $x $y
       if {$kind eq "dummy"} {
         rect m4 [expr {$x + $a / 2.0 - 1.1}] [expr {$y - 2}] [expr {$x + $a / 2.0 + 0.6}] [expr {$y + 2}]
@@ -437,7 +453,9 @@ proc ycoll {net} { expr {$::yvss + [lsearch $::collected $net] * 1.0} }
 proc ytop {net} {
   set k [lsearch $::tops $net]
   if {$k < 0} { set k [expr {[lsearch {outp outn} $net] + [llength $::tops]}] }
-  expr {[yslot $::rows_c] + $::cap_unit / 2.0 + 2.0 + $k * 2.4}
+  set yload [expr {[yslot 0 [expr {2 * $::cc_units - 1}]] + $::cc_unit / 2.0}]
+  set ycore [expr {[yslot 1 $::rows_c] + $::cap_unit / 2.0}]
+  expr {max($yload, $ycore) + 2.0 + $k * 2.4}
 }
 
 # ---- the ota
@@ -485,19 +503,19 @@ set y $ybottom
 proc reach {net y} { dict lappend ::extents [list $net $::side] $y }
 set yvss [expr {$y - 0.5}]
 set yarray [on_grid [expr {$yvss + [llength $collected] + 1.0 + $cap_unit / 2.0}]]
-set xarray [on_grid [expr {$xmax + 2.5 + $cap_unit / 2.0 + 0.93}]]
-columns 0 1
+set xarray [on_grid [expr {$xmax + 2.5 + $cc_unit / 2.0 + 0.93}]]
+columns 0 0
 # the load units' tops reach their trunks on m4; the substrate's bus runs under the right stack
 set extents {}
 set side 1
 foreach net {outp outn} {
   set tx [lindex [dict get $trunkx [list $net 1]] 0]
-  rect m4 $tx [expr {[ytop $net] - 0.8}] [xline 1 [lsearch {outp outn} $net]] [expr {[ytop $net] + 0.8}]
+  rect m4 $tx [expr {[ytop $net] - 0.8}] [xline 0 [lsearch {outp outn} $net]] [expr {[ytop $net] + 0.8}]
   via via3 $tx [ytop $net]
   reach $net [ytop $net]
 }
 lassign [dict get $trunkx {vss 1}] tx w
-rect m3 [expr {$tx - $w / 2.0}] [expr {$yvss - 0.3}] [expr {[xbus 1 0] + 0.3}] [expr {$yvss + 0.3}]
+rect m3 [expr {$tx - $w / 2.0}] [expr {$yvss - 0.3}] [expr {[xbus 0 0] + 0.3}] [expr {$yvss + 0.3}]
 reach vss $yvss
 set ystrap [expr {$yvss + 2.0}]
 foreach net $trunks {
@@ -539,10 +557,11 @@ dict for {key ys} $tracks {
 # ---- int1_core: the ota as x1, the core columns, their buses and every port labelled here
 load int1_core
 place ota 0 0 x1
-columns 2 [expr {$ncol + 2}]
-set xa [expr {[xbus 1 0] - 0.3}]
+columns 1 [expr {$ncol + 2}]
 set xb [expr {[xbus [expr {$ncol + 2}] 0] + 0.3}]
+# vss reaches back under the load units' bus, where the ota's own vss bus ends
 foreach net $collected {
+  set xa [expr {[xbus [expr {$net ne "vss"}] 0] - 0.3}]
   rect m3 $xa [expr {[ycoll $net] - 0.3}] $xb [expr {[ycoll $net] + 0.3}]
   label $net c m3
   port make
