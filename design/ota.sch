@@ -45,12 +45,12 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=ibp}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=vbcm}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdd}
 T {10 uA into the sink diode} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=MCD L=3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=MCD L=2.5 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 lab=vbcm}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbcm}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
-T {1/24 of a sink: squares the diode against the sink at its drain} 2040 40 0 0 0.2 0.2 {}
+T {about 1/21 of a sink: centres the output cm error over the corners} 2040 40 0 0 0.2 0.2 {}
 T {input pairs} -60 190 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN1 L=0.35 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l25 lab=fpn}
@@ -125,18 +125,18 @@ C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=gnn}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l71 lab=fnn}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l72 lab=vss}
 T {short: fold node pole near 1 GHz} 2040 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 600 0 0 {name=MKP L=3 W=72 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 600 0 0 {name=MKP L=2.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l73 lab=fnp}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l74 lab=cmc}
 C {devices/lab_pin.sym} 2420 630 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l76 lab=vss}
-T {240 uA on cmc, lvt L 3: low gm for noise; gate area sets the cm loop's speed} 2440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 600 0 0 {name=MKN L=3 W=72 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {240 uA on cmc, lvt L 2.5: low gm for noise; 150 um2 of gate keeps the cm start-up inside 4 us} 2440 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 600 0 0 {name=MKN L=2.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l77 lab=fnn}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l78 lab=cmc}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l80 lab=vss}
-T {240 uA on cmc, lvt L 3: low gm for noise; gate area sets the cm loop's speed} 2840 640 0 0 0.2 0.2 {}
+T {240 uA on cmc, lvt L 2.5: low gm for noise; 150 um2 of gate keeps the cm start-up inside 4 us} 2840 640 0 0 0.2 0.2 {}
 T {booster references: fold node targets tracking the source and sink overdrive} -60 790 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MRN0 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l81 lab=vdd}
@@ -216,11 +216,11 @@ C {devices/lab_pin.sym} 1580 1200 0 0 {name=l130 lab=bndp}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l132 lab=vss}
 T {small lvt: mirror pole above the booster ugf} 1640 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=RGNp W=2.85 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=RGNp W=2.85 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1170 0 1 {name=l133 lab=gnbp}
 C {devices/lab_pin.sym} 2000 1230 0 1 {name=l134 lab=gnp}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l135 lab=vss}
-T {gate stopper, 200 ohm, booster loop probe point} 2020 1240 0 0 0.2 0.2 {}
+T {gate stopper, 200 ohm, booster loop probe point; L 0.51: magic reads 0.5 as under 0.35 of xhrpoly} 2020 1240 0 0 0.2 0.2 {}
 T {n booster, n side} -60 1390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MBNTn L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l136 lab=vdd}
@@ -251,11 +251,11 @@ C {devices/lab_pin.sym} 1580 1500 0 0 {name=l153 lab=bndn}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l154 lab=vss}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l155 lab=vss}
 T {small lvt: mirror pole above the booster ugf} 1640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1500 0 0 {name=RGNn W=2.85 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1500 0 0 {name=RGNn W=2.85 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1470 0 1 {name=l156 lab=gnbn}
 C {devices/lab_pin.sym} 2000 1530 0 1 {name=l157 lab=gnn}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l158 lab=vss}
-T {gate stopper, 200 ohm, booster loop probe point} 2020 1540 0 0 0.2 0.2 {}
+T {gate stopper, 200 ohm, booster loop probe point; L 0.51: magic reads 0.5 as under 0.35 of xhrpoly} 2020 1540 0 0 0.2 0.2 {}
 T {p booster, p side} -60 1690 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MBPTp L=1 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l159 lab=bptp}
@@ -285,11 +285,11 @@ C {devices/lab_pin.sym} 1580 1800 0 0 {name=l176 lab=bpdp}
 C {devices/lab_pin.sym} 1620 1830 0 1 {name=l177 lab=gpbp}
 C {devices/lab_pin.sym} 1620 1800 0 1 {name=l178 lab=vdd}
 T {W 16: output reaches vdd - 0.54 V at ff 1.7 V 125 C} 1640 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1800 0 0 {name=RGPp W=2.85 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1800 0 0 {name=RGPp W=2.85 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1770 0 1 {name=l179 lab=gpbp}
 C {devices/lab_pin.sym} 2000 1830 0 1 {name=l180 lab=gpp}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l181 lab=vss}
-T {gate stopper, 200 ohm, booster loop probe point} 2020 1840 0 0 0.2 0.2 {}
+T {gate stopper, 200 ohm, booster loop probe point; L 0.51: magic reads 0.5 as under 0.35 of xhrpoly} 2020 1840 0 0 0.2 0.2 {}
 T {p booster, n side} -60 1990 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MBPTn L=1 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l182 lab=bptn}
@@ -319,11 +319,11 @@ C {devices/lab_pin.sym} 1580 2100 0 0 {name=l199 lab=bpdn}
 C {devices/lab_pin.sym} 1620 2130 0 1 {name=l200 lab=gpbn}
 C {devices/lab_pin.sym} 1620 2100 0 1 {name=l201 lab=vdd}
 T {W 16: output reaches vdd - 0.54 V at ff 1.7 V 125 C} 1640 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2100 0 0 {name=RGPn W=2.85 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 2100 0 0 {name=RGPn W=2.85 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 2070 0 1 {name=l202 lab=gpbn}
 C {devices/lab_pin.sym} 2000 2130 0 1 {name=l203 lab=gpn}
 C {devices/lab_pin.sym} 1980 2100 0 0 {name=l204 lab=vss}
-T {gate stopper, 200 ohm, booster loop probe point} 2020 2140 0 0 0.2 0.2 {}
+T {gate stopper, 200 ohm, booster loop probe point; L 0.51: magic reads 0.5 as under 0.35 of xhrpoly} 2020 2140 0 0 0.2 0.2 {}
 T {output load compensation} -60 2290 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CCp1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2370 0 1 {name=l205 lab=outp}
