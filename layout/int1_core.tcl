@@ -18,13 +18,13 @@ set devices {
   MBP2p nfet_01v8     10    1    2  gpbp  fpp   bptp vss
   MBP1n nfet_01v8     10    1    2  bpdn  vrp   bptn vss
   MBP2n nfet_01v8     10    1    2  gpbn  fpn   bptn vss
-  MCD   nfet_01v8_lvt 3     3    1  vbcm  vbcm  vss  vss
+  MCD   nfet_01v8_lvt 2.8   2.5  1  vbcm  vbcm  vss  vss
   MN1   nfet_01v8_lvt 480   0.35 48 fpn   inp   tn   vss
   MN2   nfet_01v8_lvt 480   0.35 48 fpp   inn   tn   vss
   MCNP  nfet_01v8_lvt 126   0.35 14 outp  gnp   fnp  vss
   MCNN  nfet_01v8_lvt 126   0.35 14 outn  gnn   fnn  vss
-  MKP   nfet_01v8_lvt 72    3    8  fnp   cmc   vss  vss
-  MKN   nfet_01v8_lvt 72    3    8  fnn   cmc   vss  vss
+  MKP   nfet_01v8_lvt 60    2.5  6  fnp   cmc   vss  vss
+  MKN   nfet_01v8_lvt 60    2.5  6  fnn   cmc   vss  vss
   MBN3p nfet_01v8_lvt 4     1    1  bndp  bndp  vss  vss
   MBN4p nfet_01v8_lvt 4     1    1  gnbp  bndp  vss  vss
   MBN3n nfet_01v8_lvt 4     1    1  bndn  bndn  vss  vss
@@ -96,11 +96,11 @@ set stacks {
    {nfet_01v8_lvt 1 gnbn MBN4n MBN3n} {nfet_01v8 1 bpdn MBP1n MBP2n MBP2n MBP1n}}
   {{nfet_01v8_lvt 0.35 units {MN1 MN2} 0 2}}
   {{nfet_01v8_lvt 0.35 units {MN1 MN2} 1 2}}
-  {{nfet_01v8_lvt 3 units {MKP MKN} 0 2}}
-  {{nfet_01v8_lvt 3 units {MKP MKN} 1 2}}
+  {{nfet_01v8_lvt 2.5 units {MKP MKN} 0 2}}
+  {{nfet_01v8_lvt 2.5 units {MKP MKN} 1 2}}
   {{nfet_01v8 1 ibn MBN MSF} {nfet_01v8 1 units {MTN MBPTp MBPTn} 0 2}}
   {{nfet_01v8 1 units {MTN MBPTp MBPTn} 1 2} {nfet_01v8 1 vrn MRN3 MRP0}}
-  {{nfet_01v8 1 vrn MRN2*} {nfet_01v8 2.5 gdn MRN1} {nfet_01v8_lvt 3 vbcm MCD} resistors}
+  {{nfet_01v8 1 vrn MRN2*} {nfet_01v8 2.5 gdn MRN1} {nfet_01v8_lvt 2.5 vbcm MCD} resistors}
  }
 }
 # nets of the trunks, left to right; halves of a pair apart, inputs away from outputs
