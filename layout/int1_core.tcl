@@ -78,29 +78,30 @@ set columns {F F S F S F F}
 # fingers: a start net then devices' names, one a finger (. a dummy shorted to the net beside it),
 # (A* all of A's fingers, A*n n of them), or units DEVICES ROW NROWS: matched devices in two-finger
 # units about their shared source, this row's share of them, dummies at both ends
+# the boosters, cascodes and gate stoppers sit level at the top, where their small nodes stay short
 set stacks {
  {
-  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 0 3}}
-  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 1 3} {pfet_01v8 2 gdp MRP1}}
-  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 2 3} {pfet_01v8 1 vrp MRP2*}}
-  {{pfet_01v8 1 units {MSP MSN} 0 2} {pfet_01v8 1 vbs MSD}}
-  {{pfet_01v8 1 units {MSP MSN} 1 2}}
   {{pfet_01v8 0.5 units {MBN1p MBN2p} 0 1} {pfet_01v8_lvt 1 bpdp MBP3p MBP4p MBP4p MBP3p}
    {pfet_01v8_lvt 0.42 outp MCPP*} {pfet_01v8_lvt 0.42 outn MCPN*}
    {pfet_01v8_lvt 1 bpdn MBP3n MBP4n MBP4n MBP3n} {pfet_01v8 0.5 units {MBN2n MBN1n} 0 1}}
+  {{pfet_01v8 1 units {MSP MSN} 0 2} {pfet_01v8 1 vbs MSD}}
+  {{pfet_01v8 1 units {MSP MSN} 1 2}}
   {{pfet_01v8_lvt 0.5 units {MP1 MP2} 0 2}}
   {{pfet_01v8_lvt 0.5 units {MP1 MP2} 1 2}}
+  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 0 3}}
+  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 1 3} {pfet_01v8 2 gdp MRP1}}
+  {{pfet_01v8_lvt 2 units {MBNTp MBNTn MTP MRN0 MRP3 MBP MCF} 2 3} {pfet_01v8 1 vrp MRP2*}}
  } {
   {{nfet_01v8 1 bpdp MBP1p MBP2p MBP2p MBP1p} {nfet_01v8_lvt 1 bndp MBN3p MBN4p}
    {nfet_01v8_lvt 0.35 outp MCNP*} {nfet_01v8_lvt 0.35 fnn MCNN*}
    {nfet_01v8_lvt 1 gnbn MBN4n MBN3n} {nfet_01v8 1 bpdn MBP1n MBP2n MBP2n MBP1n}}
-  {{nfet_01v8_lvt 0.35 units {MN1 MN2} 0 2}}
-  {{nfet_01v8_lvt 0.35 units {MN1 MN2} 1 2}}
+  {{nfet_01v8 1 vrn MRN2*} {nfet_01v8 2.5 gdn MRN1} {nfet_01v8_lvt 2.5 vbcm MCD} resistors}
   {{nfet_01v8_lvt 2.5 units {MKP MKN} 0 2}}
   {{nfet_01v8_lvt 2.5 units {MKP MKN} 1 2}}
+  {{nfet_01v8_lvt 0.35 units {MN1 MN2} 0 2}}
+  {{nfet_01v8_lvt 0.35 units {MN1 MN2} 1 2}}
   {{nfet_01v8 1 ibn MBN MSF} {nfet_01v8 1 units {MTN MBPTp MBPTn} 0 2}}
   {{nfet_01v8 1 units {MTN MBPTp MBPTn} 1 2} {nfet_01v8 1 vrn MRN3 MRP0}}
-  {{nfet_01v8 1 vrn MRN2*} {nfet_01v8 2.5 gdn MRN1} {nfet_01v8_lvt 2.5 vbcm MCD} resistors}
  }
 }
 # nets of the trunks, left to right; halves of a pair apart, inputs away from outputs
@@ -517,17 +518,25 @@ foreach net {outp outn} {
 lassign [dict get $trunkx {vss 1}] tx w
 rect m3 [expr {$tx - $w / 2.0}] [expr {$yvss - 0.3}] [expr {[xbus 0 0] + 0.3}] [expr {$yvss + 0.3}]
 reach vss $yvss
-set ystrap [expr {$yvss + 2.0}]
+# each at a height where both its trunks run (or nearest), so that no trunk grows for it; 1 um apart
+set straps {}
 foreach net $trunks {
   if {![dict exists $tracks [list $net 0]] || ![dict exists $tracks [list $net 1]]} continue
-  set side 0; reach $net $ystrap
-  set side 1; reach $net $ystrap
+  set lo [::tcl::mathfunc::max {*}[lmap s {0 1} {::tcl::mathfunc::min {*}[dict get $tracks [list $net $s]]}]]
+  set hi [::tcl::mathfunc::min {*}[lmap s {0 1} {::tcl::mathfunc::max {*}[dict get $tracks [list $net $s]]}]]
+  set want [expr {round(($lo + $hi) / 2.0 * 100) / 100.0}]
+  for {set k 0} {1} {incr k} {
+    set y [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2)}]
+    if {[llength [lmap z [dict values $straps] {expr {abs($z - $y) < 1.0 ? 1 : [continue]}}]] == 0} break
+  }
+  dict set straps $net $y
+  set side 0; reach $net $y
+  set side 1; reach $net $y
   set a [lindex [dict get $trunkx [list $net 0]] 0]
   set b [lindex [dict get $trunkx [list $net 1]] 0]
-  rect m4 $a [expr {$ystrap - 0.25}] $b [expr {$ystrap + 0.25}]
-  via via3 $a $ystrap
-  via via3 $b $ystrap
-  set ystrap [expr {$ystrap + 1.0}]
+  rect m4 $a [expr {$y - 0.25}] $b [expr {$y + 0.25}]
+  via via3 $a $y
+  via via3 $b $y
 }
 # trunks: m3, joined to each of their tracks by via2; a net on one track alone needs none
 dict for {key ys} $tracks {
