@@ -520,15 +520,17 @@ rect m3 [expr {$tx - $w / 2.0}] [expr {$yvss - 0.3}] [expr {[xbus 0 0] + 0.3}] [
 reach vss $yvss
 # each at a height where both its trunks run (or nearest), so that no trunk grows for it; 1 um apart
 set straps {}
+proc clear {y} {
+  foreach z [dict values $::straps] { if {abs($z - $y) < 1.0} { return 0 } }
+  return 1
+}
 foreach net $trunks {
   if {![dict exists $tracks [list $net 0]] || ![dict exists $tracks [list $net 1]]} continue
   set lo [::tcl::mathfunc::max {*}[lmap s {0 1} {::tcl::mathfunc::min {*}[dict get $tracks [list $net $s]]}]]
   set hi [::tcl::mathfunc::min {*}[lmap s {0 1} {::tcl::mathfunc::max {*}[dict get $tracks [list $net $s]]}]]
   set want [expr {round(($lo + $hi) / 2.0 * 100) / 100.0}]
-  for {set k 0} {1} {incr k} {
-    set y [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2)}]
-    if {[llength [lmap z [dict values $straps] {expr {abs($z - $y) < 1.0 ? 1 : [continue]}}]] == 0} break
-  }
+  set y $want
+  for {set k 1} {![clear $y]} {incr k} { set y [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2)}] }
   dict set straps $net $y
   set side 0; reach $net $y
   set side 1; reach $net $y
