@@ -39,8 +39,9 @@ rinn inpsrc insn 100
 
 * int1 as in the modulator, its loop opened at the ota's outputs: main probe between o1 and y1,
 * cm probe between the cmfb's output (cms1) and the ota's cmc pin (cmc1)
-xi1 vdd vss insp insn vrefp vrefn vcm vcmi y2p y2n y1p y1n ibn1 ibp1
-+ p1 p1b p1d p1db p2 p2b p2d p2db p2d p2db lo hi s1p s1n s1p s1n o1p o1n cms1 cmc1 integrator1_open
+xc1 vdd vss s1p s1n y1p y1n cmc1 vbcm1 ibn1 ibp1 st1p st1n sb1p sb1n gb1p gb1n s1p s1n o1p o1n int1_core
+xi1 vdd vss insp insn vrefp vrefn vcm vcmi y2p y2n y1p y1n
++ p1 p1b p1d p1db p2 p2b p2d p2db p2d p2db lo hi s1p s1n st1p st1n sb1p sb1n gb1p gb1n cms1 vbcm1 integrator1_switches
 vm1p y1p o1p dc 0 ac 0
 vm1n y1n o1n dc 0 ac 0 180
 im1p 0 y1p dc 0 ac 0
@@ -48,7 +49,7 @@ im1n 0 y1n dc 0 ac 0 180
 vc1 cmc1 cms1 dc 0 ac 0
 ic1 0 cmc1 dc 0 ac 0
 * the cmfb has no dc path: a servo through a large inductor holds the cm at dc only
-bcmdc1 cmd1 0 v=v(xi1.vbcm)+10*((v(y1p)+v(y1n))/2-v(vcm))
+bcmdc1 cmd1 0 v=v(vbcm1)+10*((v(y1p)+v(y1n))/2-v(vcm))
 lcm1 cmd1 cms1 1g
 * dc path of the summing nodes, open above 1 kHz
 bdc1p d1p 0 v=v(vcmi)+(v(y1p)-v(y1n))/2
@@ -75,10 +76,10 @@ ldc2n d2n s2n 1g
 xcmp vdd vss y2p y2n lo q qb comparator
 
 * booster probes: the ota's gate stoppers split each booster from its cascode gate
-ibvn1 xi1.xcore.x1.gnbp xi1.xcore.x1.gnp dc 0 ac 0
-iban1 0 xi1.xcore.x1.gnbp dc 0 ac 0
-ibvp1 xi1.xcore.x1.gpbp xi1.xcore.x1.gpp dc 0 ac 0
-ibap1 0 xi1.xcore.x1.gpbp dc 0 ac 0
+ibvn1 xc1.x1.gnbp xc1.x1.gnp dc 0 ac 0
+iban1 0 xc1.x1.gnbp dc 0 ac 0
+ibvp1 xc1.x1.gpbp xc1.x1.gpp dc 0 ac 0
+ibap1 0 xc1.x1.gpbp dc 0 ac 0
 ibvn2 xi2.xcore.xota.gnbp xi2.xcore.xota.gnp dc 0 ac 0
 iban2 0 xi2.xcore.xota.gnbp dc 0 ac 0
 ibvp2 xi2.xcore.xota.gpbp xi2.xcore.xota.gpp dc 0 ac 0
@@ -137,8 +138,8 @@ alter @iban1[acmag] = 1
 ac dec 20 10k 10g
 alter @iban1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xi1.xcore.x1.gnbp) / ({$pv}.v(xi1.xcore.x1.gnbp) + rst)
-let iload = (v(xi1.xcore.x1.gnbp) - v(xi1.xcore.x1.gnp)) / rst
+let tv = -{$pv}.v(xc1.x1.gnbp) / ({$pv}.v(xc1.x1.gnbp) + rst)
+let iload = (v(xc1.x1.gnbp) - v(xc1.x1.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int1_p2.dat t
@@ -151,8 +152,8 @@ alter @ibap1[acmag] = 1
 ac dec 20 10k 10g
 alter @ibap1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xi1.xcore.x1.gpbp) / ({$pv}.v(xi1.xcore.x1.gpbp) + rst)
-let iload = (v(xi1.xcore.x1.gpbp) - v(xi1.xcore.x1.gpp)) / rst
+let tv = -{$pv}.v(xc1.x1.gpbp) / ({$pv}.v(xc1.x1.gpbp) + rst)
+let iload = (v(xc1.x1.gpbp) - v(xc1.x1.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int1_p2.dat t
@@ -255,8 +256,8 @@ alter @iban1[acmag] = 1
 ac dec 20 10k 10g
 alter @iban1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xi1.xcore.x1.gnbp) / ({$pv}.v(xi1.xcore.x1.gnbp) + rst)
-let iload = (v(xi1.xcore.x1.gnbp) - v(xi1.xcore.x1.gnp)) / rst
+let tv = -{$pv}.v(xc1.x1.gnbp) / ({$pv}.v(xc1.x1.gnbp) + rst)
+let iload = (v(xc1.x1.gnbp) - v(xc1.x1.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int1_p1.dat t
@@ -269,8 +270,8 @@ alter @ibap1[acmag] = 1
 ac dec 20 10k 10g
 alter @ibap1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xi1.xcore.x1.gpbp) / ({$pv}.v(xi1.xcore.x1.gpbp) + rst)
-let iload = (v(xi1.xcore.x1.gpbp) - v(xi1.xcore.x1.gpp)) / rst
+let tv = -{$pv}.v(xc1.x1.gpbp) / ({$pv}.v(xc1.x1.gpbp) + rst)
+let iload = (v(xc1.x1.gpbp) - v(xc1.x1.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int1_p1.dat t

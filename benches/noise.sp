@@ -38,11 +38,12 @@ rinp inpsrc insp 100
 rinn inpsrc insn 100
 
 * int1 as in the modulator, with vnoise in series with the ota's input on the n side
-xi1 vdd vss insp insn vrefp vrefn vcm vcmi y2p y2n y1p y1n ibn1 ibp1
-+ p1 p1b p1d p1db p2 p2b p2d p2db p2d p2db lo hi s1p s1n s1p s1nota y1p y1n cmc1 cmc1 integrator1_open
+xc1 vdd vss s1p s1n y1p y1n cmc1 vbcm1 ibn1 ibp1 st1p st1n sb1p sb1n gb1p gb1n s1p s1nota y1p y1n int1_core
+xi1 vdd vss insp insn vrefp vrefn vcm vcmi y2p y2n y1p y1n
++ p1 p1b p1d p1db p2 p2b p2d p2db p2d p2db lo hi s1p s1n st1p st1n sb1p sb1n gb1p gb1n cmc1 vbcm1 integrator1_switches
 vnoise s1n s1nota dc 0 ac 0
 * the cmfb has no dc path: a servo through a large inductor holds the cm at dc only
-bcmdc1 cmd1 0 v=v(xi1.vbcm)+10*((v(y1p)+v(y1n))/2-v(vcm))
+bcmdc1 cmd1 0 v=v(vbcm1)+10*((v(y1p)+v(y1n))/2-v(vcm))
 lcm1 cmd1 cmc1 1e15
 * dc path of the summing nodes, open above 1 kHz
 bdc1p d1p 0 v=v(vcmi)+(v(y1p)-v(y1n))/2

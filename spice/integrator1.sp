@@ -1,11 +1,9 @@
 * first integrator: int1_core with its switches, cmfb and the resonator path
 
-* the ota's own pins (osump osumn ooutp ooutn) and the ota's cm control (ocmc) stay apart from the
-* plates and from the cmfb's output (cmc), so that the loop and noise benches open the loop here
-.subckt integrator1_open vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn ibn ibp
-+ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb sump sumn osump osumn ooutp ooutn cmc ocmc
-
-xcore vdd vss sump sumn outp outn ocmc vbcm ibn ibp stp stn sbp sbn gbp gbn osump osumn ooutp ooutn int1_core
+* everything around int1_core: the loop, noise and settle benches place the core beside it, so that
+* they open the loop at the ota's own pins and probe the drawn core's inner nets
+.subckt integrator1_switches vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn
++ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb sump sumn stp stn sbp sbn gbp gbn cmc vbcm
 
 * input sampled on the bottom plates, opened after the top plates
 xinp inp sbp p1d p1db vdd vss tg_in
@@ -30,10 +28,11 @@ xrescp vcm gbp p2d p2db vdd vss tg_small
 xrescn vcm gbn p2d p2db vdd vss tg_small
 
 xcm vdd vss outp outn cmc vbcm vcm p1 p1b p2 p2b cmfb
-.ends integrator1_open
+.ends integrator1_switches
 
 .subckt integrator1 vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn ibn ibp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
-xopen vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn ibn ibp
-+ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb sump sumn sump sumn outp outn cmc cmc integrator1_open
+xcore vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn sump sumn outp outn int1_core
+xswitch vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn
++ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb sump sumn stp stn sbp sbn gbp gbn cmc vbcm integrator1_switches
 .ends integrator1

@@ -24,7 +24,7 @@ xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends int2_core
 
-* the ota's own pins and cm control apart, as in integrator1_open
+* the ota's own pins and cm control apart, so that the loop and noise benches open the loop here
 .subckt integrator2_open vdd vss inp inn vrefp vrefn vcm vcmi outp outn ibn ibp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb sump sumn osump osumn ooutp ooutn cmc ocmc
 
