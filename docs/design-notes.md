@@ -103,3 +103,62 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    (ota_dc at tt on a patched copy: 87.86 dB, the clean figure): a slip in ota.sch alone leaves the
    layout as it was. Fix: the patch makes the same slip in the layout script's device table and its
    build is `make build layout`; on a copy the gain fell to 67.35 dB at tt.
+27. **ota_dc's operating point failed at ff 1.7 V -40 C** (X2; "timestep too small" after gmin and
+   source stepping near vod = -0.05 V). The bench held vod with a unity-gain fixture of ideal
+   sources through 1 kohm, a loop of the OTA's full gain, which Newton could not enter from zero;
+   successive .op calls also failed where a single one passed. Fix: fixture gain 0.05 (loop gain
+   still >= 500) through 1 Mohm, and a 1e12 ohm floor on every node (rshunt): all 21 points at
+   every corner and crossing (first cut at ff_cold_lv: 87.48 dB stand-in, 87.55 dB clocked).
+28. **The clocked-cmfb gain dipped to 80.5 dB near vod = 0 at ss_cold** (ota_dc, first cut, stand-in
+   83.2 dB) when read at the end of p1: the cmfb's p1 kick leaves a 10 ns tail (booster doublet),
+   and its residue at the end of p1 varies with vod. Fix: read at the end of p2, where the
+   integrator's result is taken: 83.25 against 83.23 dB.
+29. **A first clocked ota_dc held its stand-in servo 1 us with 1 S** and rang (cmc +-2 V); with a
+   1 Gohm fixture the summing nodes sat 9 mV off vcmi (leakage), lowering tail headroom 419 -> 410 mV
+   at tt. Fix: 1 mS servo released before the first clock edge, fixture 1 Mohm: 419 mV again.
+30. **Larger capacitors alone hardly lowered the OTA noise** (noise, ff_hot): Cs1/Cf1 x2 took the
+   folded part only from 15.5 to 13.4 uV; per-device .noise in bands showed two thirds of it between
+   100 MHz and 1 GHz (fold-node noise of cascodes and boosters, and every device's noise through the
+   weakly falling output impedance). Fix: more gm in the n pair (240 uA) and a 4 pF output load, so
+   the folded part falls with the load and the hump with its square: 8.0 uV at ff_hot.
+31. **A uniformly scaled OTA (x1.6, sinks L 4 W 96) left int1's output cm at 1.59 V** (settle,
+   ss_hot: step 320 mV): the SC cmfb moves cmc by Cr/(Cr + Cgate) a cycle and 2.2 pF of sink gates
+   made that about 90 cycles; it also took pm_int1 in p1 to 56.6 deg. Fix: sinks kept near the first
+   cut's gate area, output load set for the p1 margin.
+32. **Settling 33.2 ns at ss_cold** (settle, candidate H3): during slewing the n pair steers 480 uA
+   into a 380 uA source, the fold node collapses and the p booster rails; 40 uA into about 0.9 pF of
+   cascode gate took 5 ns to recover (a +22 mV plateau, then a drop). Fix: booster tails 80 uA:
+   26.2 ns (28.5 ns in the final sizes).
+33. **Gain 80.5-80.9 dB at ff 1.7 V 125 C after resizing** (core_dc, ff_hot_lv): the p booster's
+   mirror load (pfet_01v8_lvt W 4 L 1 at 20 uA) had 0.46 V vdsat against 0.54 V of room below vdd at
+   the p cascode gate, so the booster lost its gain. Fix: W 16: 84.7 dB (83.2 with the clocked
+   cmfb in the final sizes). X1's own cause, the p cascode at 0.22 V vds, was eased by W 360 (was
+   200) at 140 uA.
+34. **Raising vrp by 40 mV to give the p cascode more drain** (MRP1 W 8) made ff_hot_lv worse
+   (78.8 dB): the sources fell to 0.09 V of margin and lost ro. Reverted (an X1 attempt).
+35. **pm_int1 61 deg in p1 at ff_hot** (loop) with the p booster's crossover (115 MHz) below int1's
+   p1 crossover (152 MHz). The p cascode at L 0.35 gave 66 deg but 80.0 dB at ff_hot_lv; booster
+   tails 120 uA gave 63 deg but 79.5 dB (mirror headroom). Fix: sources at L 1 (W 365, drain
+   capacitance down a third on the fold node): 64.7 deg at ff_hot, 62.9 at ss_hot_plow.
+36. **Output common mode 7.5-10 mV low** (ota_dc ramp and startup at tt: 22.7 mV peak against the
+   20 mV band) with the vbcm diode at 1/24 of the resized sinks: cmc settled 20-26 mV below vbcm.
+   Fix: diode re-centred (now L 2.5 W 2.8 for L 2.5 W 60 sinks): -4.9 .. +5.1 mV over the four
+   corners (first cut, same bench: -3.3 .. +4.5), start-up 3.2 us at tt, 3.9 us at ss_cold.
+37. **Settling 30.64 ns at ss_hot against the 30 ns aim** (settle, H10; H8 had 29.83 with the L 3
+   sinks). Probed fold nodes and booster outputs (a copy of the ss_hot deck): the step's slewing drives
+   fpn from 1.38 V to 0.47 V for 2-16 ns (the n pair's 480 uA exceeds the 380 uA source), the p
+   booster's output gpn rails at vdd (1.70 V) and comes back at about 0.13 V/ns (its 80 uA tail into
+   the p cascode's gate), leaving a -5.6 mV undershoot at 21 ns that then decays with the closed-loop
+   time constant (fcl 51 MHz, 3.1 ns) through the 0.2 mV band at 30.6 ns. Faster p boosters (H11 100 uA
+   tails: 31.61 ns; H12 wider inputs: 31.12 ns) recover sooner but undershoot deeper, and H12 raised
+   int1's p1 crossover (pm_int1 at ss_hot_plow 62.90 -> 61.88). Not fixed: the cure is a fold node
+   that does not collapse (sources above the n tail, about +120 uA a side for int1, about 0.4 mW with
+   int2 at half bias: power would reach about 4.2 mW) or a slew clamp on the fold node; left for a
+   next step with the layout.
+38. **pm_int1 62.90 deg at the crossing ss_hot_plow** (loop, H10; 67.90 at ss_hot, caps low make int1's
+   p1 crossover 152.5 MHz against the p booster's 112.7 MHz). On the drawn core it reads 63.3 deg
+   (loop, extracted, ss_hot_plow). A series resistor in each 4 pF output load (a zero near
+   200-400 MHz) gives 72.2 deg at 100 ohm and 77.8 deg at 200 ohm, but costs settling (31.90 / 33.31 ns
+   at ss_hot) and noise (14.92 / 15.32 uV at ff_hot, the folded part 7.95 -> 10.2 / 10.8 uV, since the
+   load no longer rolls the output noise off above the zero). Not adopted: it only pays once the
+   settling of entry 37 is mended (then about 50-100 ohm buys 4-9 deg).
