@@ -162,3 +162,23 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    at ss_hot) and noise (14.92 / 15.32 uV at ff_hot, the folded part 7.95 -> 10.2 / 10.8 uV, since the
    load no longer rolls the output noise off above the zero). Not adopted: it only pays once the
    settling of entry 37 is mended (then about 50-100 ohm buys 4-9 deg).
+39. **Every loop row "not measured" on the drawn core** (loop, ss_hot, extracted: "loop gain 3.54e-27
+   at 1e+04 Hz: no gain to cross over with"). signoff renames a probe path such as xdut.x1.n to the
+   drawn netlist's xdut.x1_n only where the drawn cell's instance stands in the deck itself; the bench
+   reached int1's ota through a SPICE level (xi1.xcore.x1.gnbp), so the booster probes sat on new,
+   unconnected nodes. Fix: integrator1.sp holds the switch network apart (integrator1_switches), and
+   the loop and noise benches place int1_core beside it; integrator1 joins the two. int2's probes
+   resolve as they are, since the ota's own extraction keeps its net names.
+40. **Booster crossovers halved on the drawn core** (loop, ss_hot, extracted): n booster 114 MHz
+   against 261 MHz on the schematic, p booster 80 against 112 MHz, with 52-83 fF of wiring on booster
+   nodes whose own device load is about 100 fF. The boosters' outputs ran on trunks the whole stack
+   height, with the gate stoppers at the bottom of one stack and the cascodes at its top. Fix: the
+   boosters, cascodes and stoppers level at the top of both stacks, and each m4 strap placed where its
+   two trunks already run: n booster 134 MHz, pm_boost 58.3 deg (schematic 55.8), pm_int1 66.8 deg
+   (schematic 68.0). The schematic's booster nodes carry no wire load, so some loss stays.
+41. **Extracted transients three times slower than the schematic** (dc at tt: 15.6 minutes on one
+   thread against 3.9): Magic extracts a multi-finger transistor as one device a finger, 396 devices
+   in each drawn OTA against 46 in the schematic. Fix: make extracted merges each transistor's
+   parallel fingers into one device (summed width, nf the finger count, junction areas summed side by
+   side; layout/merge_fingers.py, with tests), and caelum.toml simulates that netlist: 4.0 minutes.
+   The merged and unmerged netlists gave 0.061 and 0.053% FS on the same dc run at tt.
