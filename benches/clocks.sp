@@ -1,4 +1,4 @@
-clocks: clkgen with the comparator on its bit input, phases loaded by switch gates
+clocks: clkgen with the comparator on its bit input, phases loaded by the switches they drive
 
 vdd vdd 0 {vdd}
 vddff vddff 0 {vdd}
@@ -9,19 +9,55 @@ rclk clksrc clk 50
 
 xclk vdd 0 clk bit p1 p1b p1d p1db p2 p2b p2d p2db strobe dacp dacpb dacn dacnb clkgen
 
-* switch gates: about 1 pF on each phase line, 0.6 pF on each reference line
-cp1 p1 0 1p
-cp1b p1b 0 1p
-cp1d p1d 0 1p
-cp1db p1db 0 1p
-cp2 p2 0 1p
-cp2b p2b 0 1p
-cp2d p2d 0 1p
-cp2db p2db 0 1p
-cdacp dacp 0 0.6p
-cdacpb dacpb 0 0.6p
-cdacn dacn 0 0.6p
-cdacnb dacnb 0 0.6p
+* switch gates: the cells that hang on each phase line in the modulator, analog ends held at mid-rail
+vmid mid 0 0.9
+vcmo cmo 0 0.7
+
+* p1 and p2: first integrator's top-plate switches and cmfb, second integrator's the same
+xt1cp mid mid p1 p1b vdd 0 tg_ota
+xt1cn mid mid p1 p1b vdd 0 tg_ota
+xt1sp mid mid p2 p2b vdd 0 tg_ota
+xt1sn mid mid p2 p2b vdd 0 tg_ota
+xcm1 vdd 0 mid mid cmo cmo mid p1 p1b p2 p2b cmfb
+xt2cp mid mid p1 p1b vdd 0 tg_small
+xt2cn mid mid p1 p1b vdd 0 tg_small
+xt2sp mid mid p2 p2b vdd 0 tg_small
+xt2sn mid mid p2 p2b vdd 0 tg_small
+xcm2 vdd 0 mid mid cmo cmo mid p1 p1b p2 p2b cmfb
+
+* p1d: both integrators' input switches and the resonator's sampling pair; p2d: the resonator's dump pair
+xi1p mid mid p1d p1db vdd 0 tg_in
+xi1n mid mid p1d p1db vdd 0 tg_in
+xr1p mid mid p1d p1db vdd 0 tg_small
+xr1n mid mid p1d p1db vdd 0 tg_small
+xi2p mid mid p1d p1db vdd 0 tg_small
+xi2n mid mid p1d p1db vdd 0 tg_small
+xrcp mid mid p2d p2db vdd 0 tg_small
+xrcn mid mid p2d p2db vdd 0 tg_small
+
+* dac lines: two tg_in and two tg_small each
+xdp1p mid mid dacp dacpb vdd 0 tg_in
+xdp1n mid mid dacp dacpb vdd 0 tg_in
+xdp2p mid mid dacp dacpb vdd 0 tg_small
+xdp2n mid mid dacp dacpb vdd 0 tg_small
+xdn1p mid mid dacn dacnb vdd 0 tg_in
+xdn1n mid mid dacn dacnb vdd 0 tg_in
+xdn2p mid mid dacn dacnb vdd 0 tg_small
+xdn2n mid mid dacn dacnb vdd 0 tg_small
+
+* routing to both integrators, about 500 um of metal 2 a line (estimate)
+cr_p1 p1 0 40f
+cr_p1b p1b 0 40f
+cr_p1d p1d 0 40f
+cr_p1db p1db 0 40f
+cr_p2 p2 0 40f
+cr_p2b p2b 0 40f
+cr_p2d p2d 0 40f
+cr_p2db p2db 0 40f
+cr_dacp dacp 0 40f
+cr_dacpb dacpb 0 40f
+cr_dacn dacn 0 40f
+cr_dacnb dacnb 0 40f
 
 * comparator on strobe, input +-20 mV alternating each cycle so bit toggles
 vin d 0 pulse(20m -20m 85n 1n 1n 99n 200n)
@@ -50,6 +86,8 @@ let half = v(vdd)[0] / 2
 let nonoverlap_min_ns = 100
 let nonoverlap_max_ns = 0
 let delay_min_ns = 100
+let delay_max_ns = 0
+let delay_margin_ns = 100
 let p1_high_ns = 100
 let p2_high_ns = 100
 let order_errors = 0
@@ -115,6 +153,18 @@ foreach k 2 3 4 5
   if dlb < delay_min_ns
     let delay_min_ns = dlb
   end
+  if dla > delay_max_ns
+    let delay_max_ns = dla
+  end
+  if dlb > delay_max_ns
+    let delay_max_ns = dlb
+  end
+  if nova - dla < delay_margin_ns
+    let delay_margin_ns = nova - dla
+  end
+  if novb - dlb < delay_margin_ns
+    let delay_margin_ns = novb - dlb
+  end
   if h1 < p1_high_ns
     let p1_high_ns = h1
   end
@@ -127,6 +177,8 @@ let idd_ua = -1e6 * iavg
 echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
 echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
 echo "delay_min_ns = $&delay_min_ns"
+echo "delay_max_ns = $&delay_max_ns"
+echo "delay_margin_ns = $&delay_margin_ns"
 echo "order_errors = $&order_errors"
 echo "p1_high_ns = $&p1_high_ns"
 echo "p2_high_ns = $&p2_high_ns"
