@@ -1,10 +1,9 @@
-cmfb: first integrator output common mode from 0.3 V above and below vcm, switched-capacitor cmfb
-.param tper=100n
+cmfb: first integrator output common mode from 0.3 V above and below vcm, and with a late clock
+.param vstart=0.3 vic=1.2 cmc0=0.7 sup0={vdd} ib0=10u tramp=1n tclk=0
 
-vsup vdd 0 {vdd}
-
-* bias generator for vcm, vcmi and the ota bias
-ib vdd ibias 10u
+* supply and bias reference: flat for the runs from a given start; ramped in 1 us for the late clock
+vsup vdd 0 pwl(0 {sup0} {tramp} {vdd})
+ib 0 ibias pwl(0 {ib0} {tramp} 10u)
 rib vdd ibias 50meg
 vrp vrp0 0 1.05
 rrp vrp0 vrefp 10
@@ -14,24 +13,10 @@ xbias vdd 0 ibias vrefp vrefn vcm vcmi ibn ibp ibn2 ibp2 biasgen
 rl2n ibn2 0 10k
 rl2p vdd ibp2 10k
 
-
-* two-phase non-overlapping clocks, 1 ns edges, 50 ohm source
-vp1 p1s 0 pulse(0 {vdd} 0 1n 1n 46n {tper})
-vp1b p1bs 0 pulse({vdd} 0 0 1n 1n 46n {tper})
-vp1d p1ds 0 pulse(0 {vdd} 0.5n 1n 1n 46n {tper})
-vp1db p1dbs 0 pulse({vdd} 0 0.5n 1n 1n 46n {tper})
-vp2 p2s 0 pulse(0 {vdd} 50n 1n 1n 46n {tper})
-vp2b p2bs 0 pulse({vdd} 0 50n 1n 1n 46n {tper})
-vp2d p2ds 0 pulse(0 {vdd} 50.5n 1n 1n 46n {tper})
-vp2db p2dbs 0 pulse({vdd} 0 50.5n 1n 1n 46n {tper})
-rp1 p1s p1 50
-rp1b p1bs p1b 50
-rp1d p1ds p1d 50
-rp1db p1dbs p1db 50
-rp2 p2s p2 50
-rp2b p2bs p2b 50
-rp2d p2ds p2d 50
-rp2db p2dbs p2db 50
+* clock 10 MHz, 1 ns edges, 50 ohm, held low until tclk (clkgen then rests in p2, as in the modulator)
+vclk clks 0 pulse(0 {vdd} {tclk} 1n 1n 49n 100n)
+rclk clks clk 50
+xclk vdd 0 clk 0 p1 p1b p1d p1db p2 p2b p2d p2db strobe dacp dacpb dacn dacnb clkgen
 
 * input at 0.9 V through 100 ohm, plates returned to 0.9 V in p2 (no dac charge)
 vin vin0 0 0.9
@@ -62,66 +47,137 @@ rdcc cmc vbcm 1g
 
 xdut vdd 0 outp outn cmc vbcm vcm p1 p1b p2 p2b cmfb
 
-.param vstart=0.3
-* outputs start off vcm; the run repeats from below
-.ic v(outp)={0.9+vstart} v(outn)={0.9+vstart}
-.save v(outp) v(outn) v(vcm) v(cmc) v(vbcm)
+* outputs start off vcm, cmc at its own operating point (the late-clock run starts from nothing)
+.ic v(outp)={vic} v(outn)={vic} v(cmc)={cmc0}
+.save v(outp) v(outn) v(vcm) v(cmc) v(vbcm) v(clk) v(vdd)
 .control
 set run = 0
+op
+let cmcv = v(cmc)
+alterparam cmc0 = $&cmcv
+set lost = 0
 foreach start 0.3 -0.3
+  let vicv = 0.9 + $start
   alterparam vstart = $start
+  alterparam vic = $&vicv
   reset
   tran 0.2n 4u
   let r = $run + 1
   set run = $&r
   let cm = (v(outp) + v(outn)) / 2 - v(vcm)
   let cmc_offset = v(cmc) - v(vbcm)
-  meas tran m_cm_final avg cm from=3.5u to=4u
+  let half = v(vdd)[0] / 2
+  meas tran m_cm_mean avg cm from=3.5u to=4u
   meas tran m_cm_max max cm from=3.5u to=4u
   meas tran m_cm_min min cm from=3.5u to=4u
   meas tran m_cmc_offset avg cmc_offset from=3.5u to=4u
-  let v3 = m_cm_final * 1e3
-  let v4 = (m_cm_max - m_cm_min) * 1e3
-  let v5 = m_cmc_offset * 1e3
-  set error_$run = $&v3
-  set ripple_$run = $&v4
-  set offset_$run = $&v5
-  set final = $&m_cm_final
 
-* output cm at the end of each phase: last cycle off vcm, and off its own final value
-* (40 means not settled within the run)
-  linearize cm
-  let k = 0
-  let lastbad = -1
-  let lastbad_final = -1
-  while k < 40
-    let e1 = cm[floor((k * 100n + 45n) / 0.2n + 0.5)]
-    let e2 = cm[floor((k * 100n + 95n) / 0.2n + 0.5)]
-    if abs(e1) > 5m or abs(e2) > 5m
+* output cm where each phase ends and the next stage has sampled: at the clock's edges, before any switch moves
+  let k = 1
+  let lastbad = 0
+  let s_worst = 0
+  let s_max = -1
+  let s_min = 1
+  let s_final = 0
+  while k le 40
+    let tf1 = -1
+    let tf2 = -1
+    meas tran tf1 when v(clk)=$&half fall=$&k
+    meas tran tf2 when v(clk)=$&half rise=$&k
+    if tf1 lt 0 or tf2 lt 0
+      set lost = 1
+    end
+    let ta = tf1
+    let tb = tf2
+    meas tran e1 find cm at=$&ta
+    meas tran e2 find cm at=$&tb
+    if abs(e1) gt 5m or abs(e2) gt 5m
       let lastbad = k
     end
-    if abs(e1 - $final) > 5m or abs(e2 - $final) > 5m
-      let lastbad_final = k
+    if ta gt 3.5u
+      if abs(e1) gt abs(s_worst)
+        let s_worst = e1
+      end
+      if abs(e2) gt abs(s_worst)
+        let s_worst = e2
+      end
+      let s_max = max(s_max, max(e1, e2))
+      let s_min = min(s_min, min(e1, e2))
     end
     let k = k + 1
   end
-  let v1 = lastbad + 1
-  let v2 = lastbad_final + 1
+  let v1 = lastbad
+  let v3 = s_worst * 1e3
+  let v4 = (m_cm_max - m_cm_min) * 1e3
+  let v5 = m_cmc_offset * 1e3
+  let v6 = (s_max - s_min) * 1e3
+  let v7 = m_cm_mean * 1e3
   set cycles_$run = $&v1
-  set final_cycles_$run = $&v2
+  set error_$run = $&v3
+  set ripple_$run = $&v4
+  set offset_$run = $&v5
+  set sripple_$run = $&v6
+  set mean_$run = $&v7
 end
-let cm_settle_cycles = max($cycles_1, $cycles_2)
-let cm_settle_final_cycles = max($final_cycles_1, $final_cycles_2)
-let cm_error_mv = $error_2
-if abs($error_1) > abs($error_2)
-  let cm_error_mv = $error_1
+
+* late clock: supply up in 1 us, clock held low until 11 us, then 4 us of clock
+* (the ramp starts at 0.1 V: at 0 V the kit's models give no operating point at -40 C)
+alterparam vic = 0
+alterparam cmc0 = 0
+alterparam sup0 = 0.1
+alterparam ib0 = 0
+alterparam tramp = 1u
+alterparam tclk = 11u
+reset
+tran 0.2n 15u
+let cm = (v(outp) + v(outn)) / 2 - v(vcm)
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran cm_hold find cm at=11u
+let k = 1
+let lastbad = 0
+while k le 40
+  let tf1 = -1
+  let tf2 = -1
+  meas tran tf1 when v(clk)=$&half fall=$&k
+  meas tran tf2 when v(clk)=$&half rise=$&k
+  if tf1 lt 0 or tf2 lt 0
+    set lost = 1
+  end
+  let ta = tf1
+  let tb = tf2
+  meas tran e1 find cm at=$&ta
+  meas tran e2 find cm at=$&tb
+  if abs(e1) gt 20m or abs(e2) gt 20m
+    let lastbad = k
+  end
+  let k = k + 1
 end
-let cm_ripple_mv = max($ripple_1, $ripple_2)
-let cmc_offset_mv = $offset_2
-echo "cm_settle_cycles = $&cm_settle_cycles"
-echo "cm_settle_final_cycles = $&cm_settle_final_cycles"
-echo "cm_error_mv = $&cm_error_mv"
-echo "cm_ripple_mv = $&cm_ripple_mv"
-echo "cmc_offset_mv = $&cmc_offset_mv"
+
+if $lost eq 1
+  echo "cmfb: a phase edge was not found; no figures"
+else
+  let cm_settle_cycles = max($cycles_1, $cycles_2)
+  let cm_error_mv = $error_2
+  if abs($error_1) gt abs($error_2)
+    let cm_error_mv = $error_1
+  end
+  let cm_mean_mv = $mean_2
+  if abs($mean_1) gt abs($mean_2)
+    let cm_mean_mv = $mean_1
+  end
+  let cm_ripple_mv = max($ripple_1, $ripple_2)
+  let cm_ripple_sampled_mv = max($sripple_1, $sripple_2)
+  let cmc_offset_mv = $offset_2
+  let cm_hold_mv = cm_hold * 1e3
+  let late_clock_cycles = lastbad
+  echo "cm_settle_cycles = $&cm_settle_cycles"
+  echo "cm_error_mv = $&cm_error_mv"
+  echo "cm_mean_mv = $&cm_mean_mv"
+  echo "cm_ripple_mv = $&cm_ripple_mv"
+  echo "cm_ripple_sampled_mv = $&cm_ripple_sampled_mv"
+  echo "cmc_offset_mv = $&cmc_offset_mv"
+  echo "cm_hold_mv = $&cm_hold_mv"
+  echo "late_clock_cycles = $&late_clock_cycles"
+end
 .endc
 .end

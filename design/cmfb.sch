@@ -247,3 +247,69 @@ C {devices/capa.sym} 0 1800 0 0 {name=cw_stack4 m=1 value=4f footprint=1206 devi
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l169 lab=bnb}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l170 lab=vss}
 T {sc cmfb: steady state out_cm - vcm = (cmc - vbcm) / 3, so the ota sink offset is divided by 3} -400 -200 0 0 0.2 0.2 {}
+T {keeper: holds the output cm near vcm when no clock refreshes the sc network. Its current (tens of nA) is far below what the sc loop moves each cycle, so it barely shifts the clocked cm} -200 1900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MKP L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2070 0 1 {name=lmkpt lab=ksa}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=lmkpg lab=outp}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=lmkps lab=kd}
+C {devices/lab_pin.sym} 20 2100 0 1 {name=lmkpb lab=ksa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 2100 0 0 {name=MKN L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 380 2070 0 1 {name=lmknt lab=ksb}
+C {devices/lab_pin.sym} 340 2100 0 0 {name=lmkng lab=outn}
+C {devices/lab_pin.sym} 380 2130 0 1 {name=lmkns lab=kd}
+C {devices/lab_pin.sym} 380 2100 0 1 {name=lmknb lab=ksb}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2100 0 0 {name=MKR1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 740 2070 0 1 {name=lmkr1t lab=ksa}
+C {devices/lab_pin.sym} 700 2100 0 0 {name=lmkr1g lab=vcm}
+C {devices/lab_pin.sym} 740 2130 0 1 {name=lmkr1s lab=cmc}
+C {devices/lab_pin.sym} 740 2100 0 1 {name=lmkr1b lab=ksa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 2100 0 0 {name=MKR2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2070 0 1 {name=lmkr2t lab=ksb}
+C {devices/lab_pin.sym} 1060 2100 0 0 {name=lmkr2g lab=vcm}
+C {devices/lab_pin.sym} 1100 2130 0 1 {name=lmkr2s lab=cmc}
+C {devices/lab_pin.sym} 1100 2100 0 1 {name=lmkr2b lab=ksb}
+T {two pairs, each output against vcm on its own tail: a differential swing cancels, so the keeper adds no cm offset with signal} 40 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2100 0 0 {name=MKD L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2070 0 1 {name=lmkdt lab=kd}
+C {devices/lab_pin.sym} 1420 2100 0 0 {name=lmkdg lab=kd}
+C {devices/lab_pin.sym} 1460 2130 0 1 {name=lmkds lab=vss}
+C {devices/lab_pin.sym} 1460 2100 0 1 {name=lmkdb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=MKM L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2070 0 1 {name=lmkmt lab=cmc}
+C {devices/lab_pin.sym} 1780 2100 0 0 {name=lmkmg lab=kd}
+C {devices/lab_pin.sym} 1820 2130 0 1 {name=lmkms lab=vss}
+C {devices/lab_pin.sym} 1820 2100 0 1 {name=lmkmb lab=vss}
+T {mirror: std vt, long, so the diode sits near cmc and both sides see the same drain voltage (keeper offset about 1 mV)} 1480 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 2100 0 0 {name=MKB1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 2070 0 1 {name=lmkb1t lab=kb}
+C {devices/lab_pin.sym} 2140 2100 0 0 {name=lmkb1g lab=vbcm}
+C {devices/lab_pin.sym} 2180 2130 0 1 {name=lmkb1s lab=vss}
+C {devices/lab_pin.sym} 2180 2100 0 1 {name=lmkb1b lab=vss}
+T {tail reference: std vt L 8, a few hundred nA (the L 20 nfet model fails to converge at ss -40 C)} 2200 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 2100 0 0 {name=MKBD L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 2070 0 1 {name=lmkbdt lab=vdd}
+C {devices/lab_pin.sym} 2500 2100 0 0 {name=lmkbdg lab=kb}
+C {devices/lab_pin.sym} 2540 2130 0 1 {name=lmkbds lab=kb}
+C {devices/lab_pin.sym} 2540 2100 0 1 {name=lmkbdb lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 2100 0 0 {name=MKTA L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 2070 0 1 {name=lmktt lab=vdd}
+C {devices/lab_pin.sym} 2860 2100 0 0 {name=lmktg lab=kb}
+C {devices/lab_pin.sym} 2900 2130 0 1 {name=lmkts lab=ksa}
+C {devices/lab_pin.sym} 2900 2100 0 1 {name=lmktb lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 2100 0 0 {name=MKTB L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3260 2070 0 1 {name=lmkttb lab=vdd}
+C {devices/lab_pin.sym} 3220 2100 0 0 {name=lmktgb lab=kb}
+C {devices/lab_pin.sym} 3260 2130 0 1 {name=lmktsb lab=ksb}
+C {devices/lab_pin.sym} 3260 2100 0 1 {name=lmktbb lab=vdd}
+T {tails: one a pair, 1/10 of the reference each} 2920 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=MKFP L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2470 0 1 {name=lmkfpt lab=vdd}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=lmkfpg lab=outp}
+C {devices/lab_pin.sym} 20 2530 0 1 {name=lmkfps lab=kf}
+C {devices/lab_pin.sym} 20 2500 0 1 {name=lmkfpb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2500 0 0 {name=MKFN L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 2470 0 1 {name=lmkfnt lab=kf}
+C {devices/lab_pin.sym} 340 2500 0 0 {name=lmkfng lab=outn}
+C {devices/lab_pin.sym} 380 2530 0 1 {name=lmkfns lab=cmc}
+C {devices/lab_pin.sym} 380 2500 0 1 {name=lmkfnb lab=vss}
+T {rescue: the two in series conduct only with both outputs a threshold above cmc, as at power-up with the clock held and cmc still low, never with a differential swing. It pulls cmc up to the balance point in microseconds, where the keeper alone would take far longer} -200 2400 0 0 0.2 0.2 {}
