@@ -247,7 +247,7 @@ C {devices/capa.sym} 0 1800 0 0 {name=cw_stack4 m=1 value=4f footprint=1206 devi
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l169 lab=bnb}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l170 lab=vss}
 T {sc cmfb: steady state out_cm - vcm = (cmc - vbcm) / 3, so the ota sink offset is divided by 3} -400 -200 0 0 0.2 0.2 {}
-T {keeper: holds the output cm near vcm when no clock refreshes the sc network. Its current (tens of nA) is far below what the sc loop moves each cycle, so it barely shifts the clocked cm} -200 1900 0 0 0.25 0.25 {}
+T {keeper: an integrating ct cm loop (about 60 nA a tail) that holds the output cm at vcm with the clock stopped, and with it running removes the sink offset that the sc network only divides by 3} -200 1900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MKP L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=lmkpt lab=ksa}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=lmkpg lab=outp}
