@@ -89,6 +89,10 @@ vrr rr 0 dc 0 ac 1
 xrr rr 0 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 mult=1
 
 
+* a floor conductance on every node: the cmfb keeper's nanoamp nodes leave the operating point
+* to gmin stepping otherwise, which fails at tt
+.option rshunt=1e12
+
 .control
 * the margins are taken from these files by meas.loopgain
 set wr_singlescale
