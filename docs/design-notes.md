@@ -182,3 +182,89 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    parallel fingers into one device (summed width, nf the finger count, junction areas summed side by
    side; layout/merge_fingers.py, with tests), and caelum.toml simulates that netlist: 4.0 minutes.
    The merged and unmerged netlists gave 0.061 and 0.053% FS on the same dc run at tt.
+42. **Clocks bench overstated the non-overlap** (clocks, every corner, schematic). Its 1 pF lumped
+   capacitors on every phase line were about twice the real gate load (a tg_in is 24 um2 of nfet
+   and 31 um2 of pfet gate), so the phase drivers' edges were slow and the bench read 1.11-2.05 ns.
+   The same clkgen loaded by the switch cells that hang on each line in the modulator gave
+   0.70 ns (ff_cold) to 1.43 ns (ss_hot), and tt 0.93 ns: the 1 ns row missed at tt, ff_hot and
+   five crossings. The startup deck's own waveforms agree: 0.65 ns (p2d to p1) and 0.76 ns (p1d
+   to p2) at ff_cold, 0.85/1.00 ns at tt. Fix: the bench now hangs the real cells (tg_in, tg_ota,
+   tg_small, cmfb, as integrator1/2 use them) plus 40 fF of routing a line on each phase line.
+43. **X3, non-overlap margin** (clocks). The long-L inverter pair (L 0.8) spread 2.06:1 over the
+   corners (0.70-1.43 ns); a gate-delay chain long enough for 1.3 ns at ff would give 2.7-2.9 ns at
+   ss. An RC of res_high_po into a MIM capacitor spread as much (ss res/cap high pair with ss
+   transistors in the corners): 1.14-2.39 ns for 20 k and 5x5 um. Fix: res_high_po W 0.35 L 23
+   (about 21 kohm) into an nfet_01v8 gate capacitor (W 4 L 2, about 70 fF, which spreads little),
+   between two plain inverters: 1.55-2.58 ns over the four corners and eight crossings.
+44. **D6, int1's output common-mode glitch** (startup at ff_cold, schematic: y1 CM -22.1 mV for
+   0.14 ns, 1.9 ns after each clock fall; tt -12.3 mV). Cause, from the startup deck's waveforms:
+   when p1d opens, tg_in's channel charge lands on the bottom plate of Cs1, and with the top plate
+   already open both plates float and step together by -120 mV (common mode). p2 then joins the
+   top plates to the summing nodes 0.2 ns before p2d drives the bottom plates, so the summing
+   nodes' common mode drops 18 mV and the outputs follow it through Cf1 until p2d restores the
+   plates. The same step follows the DAC switches' opening at the end of p2 (into vcmi at p1).
+   The switches bench, driving an int1 plate pair from clkgen, reads that step (float_cm_mv):
+   68-219 mV over the 12 corners, worst ss_cold_hv. Fix at the cause: half-size dummies (nfet W 24,
+   pfet W 44) on tg_in's b side, which the integrators put on the bottom plate: the step is
+   2.2-18.8 mV over the 12 corners; tg_in's held-capacitor injection -45..+10 fC becomes
+   -5.3..+1.5 fC (the bench now puts the capacitor on b, as the integrators do). Ron unchanged.
+   In the modulator (startup deck, with the new clkgen as well): y1 CM peak -22.1 -> -8.9 mV at
+   ff_cold, -12.3 -> -5.4 mV at tt; startup err_end 22.0 -> 8.6 mV at ff_cold (t_us 2.71, was
+   no figure), 12.0 -> 7.2 mV at tt (t_us 2.80). What is left at ff_cold is a -5 mV plate step
+   and the CMFB switches' charge at p1's fall (cmc moves 0.5 mV).
+45. **cm_error read at the sampling instants misses at ss_cold** (cmfb bench, new form: clkgen
+   clocks, CM read at the clock edges where each phase ends). The average that the bench printed
+   (-3.2 mV at ss_cold with ideal clocks; -3.83 mV with clkgen) hides that the output CM sits
+   2-3 mV lower at the end of p1, where the second integrator samples: -5.16 mV at ss_cold
+   (row +-5 mV), -3.52 mV at tt.
+   **Cause and mend.** The waveforms (tt, cmfb bench) show cmc the same in p1 and p2
+   to 0.02 mV while the output CM differs by 2.4 mV: the SC CMFB's capacitors sample the output in
+   p1, so p1's end sits at vcm + (cmc - vbcm)/3 exactly (-1.73 mV from cmc - vbcm = -5.05 mV at
+   tt; at ss_cold cmc - vbcm = -11.8 mV, hence -5.16 mV), and p2's CM is higher by the OTA's own
+   CM shift when the sampling capacitors' top plates join the summing nodes. So the p1-end error
+   is the OTA's sink offset (cmc against its vbcm replica) divided only by 3. The keeper integrates
+   out - vcm continuously, so the DC CM no longer depends on that offset: cm_error (sampled) -3.52
+   -> -1.84 mV at tt, -5.16 -> -3.18 mV at ss_cold. Ripple (all instants) 8.77 mV tt, 14.59 mV
+   ss_cold; sampled ripple 2.47 / 3.25 mV. The OTA's resizing will move cmc - vbcm; the keeper
+   makes the row depend on its own offset (about 1 mV systematic) instead. Not yet run: the
+   cm_error row with mismatch samples (the keeper's pair and mirror are small: L 2 W 2 lvt pfets,
+   L 8 W 0.42 nfets).
+46. **The first keeper turned a differential swing into a common-mode error** (keeper DC check:
+   cmfb cell with its outputs forced to vcm +- d, current into cmc held at 0.6 V, tt). The first
+   keeper put both outputs and both vcm devices on one tail, so it compared exp(outp)+exp(outn)
+   with vcm: with d = 50 mV a side it read as -20 mV of common mode, and at d >= 150 mV its whole
+   tail (45 nA) pulled cmc down, against the SC loop. Fix: two pairs, each output against vcm on a
+   tail of its own, the output sides summed into the mirror (a swing is odd in each pair and
+   cancels): at d = 150 mV a side the keeper's current moves by 0.4 nA at tt (was 37 nA). Its
+   rescue (an nfet follower from each output into cmc) conducted with one output high (18.5 nA at
+   ff_hot, d = 300 mV); now the two are in series, so only both outputs high (power-up) turn it on.
+47. **Keeper offset 4-6 mV and no operating point at ss_cold** (same DC check; cmfb bench ss_cold:
+   "Transient op failed"). The lvt L 4 mirror's diode sat at 0.41 V (tt) against cmc at 0.6-0.75 V,
+   so the mirror's output side sank more: the keeper's zero was +2.0 (ss_cold), +4.0 (tt), +6.0 mV
+   (ff_hot). A mirror of std vt L 8 W 0.42 puts its diode at 0.50-0.68 V, near cmc: zero -1.25,
+   -0.37, +0.56 mV. Separately, the nfet_01v8 L 20 bin gave NaN at ss -40 C with its source lifted
+   (a series stack) and a singular body node in the keeper's reference: the reference is now one
+   std nfet L 8 W 0.42 (ss_cold op converges in 2 s), mirrored 1/10 into each pfet tail (L 20 W
+   0.42 from W 4): 57-64 nA a tail over ss_cold, tt, ff_hot. Still open: with a large swing at
+   ss_cold (d = 150 mV a side) the tails' drain voltages differ and the keeper pulls cmc by -7 nA
+   (about -7 mV of its own zero); the SC loop dominates there, but the modulator's dc deck should
+   show whether it matters.
+48. **Late clock** (cmfb bench, new case: supply ramped 0.1 -> vdd in 1 us, clock held low until
+   11 us, then run). Without a keeper both output common modes drift to about 1.76 V and take 27
+   cycles. With the keeper: CM at the end of the hold +1.13 mV (tt), +0.56 mV (ss_cold); within
+   20 mV of vcm 3 cycles after the clock starts (tt, ss_cold). The ramp starts at 0.1 V because at
+   0 V the kit's models give no operating point at -40 C (the run stopped there at ss_cold).
+   Cost: ota_gain unchanged (87.85 dB tt, 83.26 dB ss_cold; the ota_dc bench has no cmfb cell, and
+   the keeper only adds gates on the outputs). pm_cm (loop bench) 75.37 deg at tt, 82.04 at ss_cold,
+   against 90.16-92.67 deg at tt without the keeper (int1 in p2, where only the 67 fF sense
+   capacitors carry the CM loop's proportional path, loses 17 deg to the keeper's integrating
+   path). Row >= 45 met; a weaker keeper would give some back at the cost of entry 45's margin.
+49. **Start-up at tt 4.75 us against 2.8 us before the keeper** (startup, tt, extracted core; limit
+   5 us): the common modes settle by 3.6 us, then int2's output common mode dips by 24 mV for about
+   0.4 us near 5.6 us. A copy of the run with the keeper's outputs taken off cmc shows no dip and
+   settles by about 4.2 us (3.2 us from the ramp's end). The keeper's internal nodes carry about
+   60 nA into the gates of its L 8 and L 20 devices, so after the start-up's excursion (+0.9 V, then
+   -0.3 V of common mode) they return over microseconds and push cmc late. Not mended: the row is met
+   at every corner (2.85-4.75 us) and the late clock and late bias rows too, but the keeper's
+   internal nodes want a faster return (more current in its reference, or a reset while the
+   supply ramps).
