@@ -286,22 +286,22 @@ C {devices/lab_pin.sym} 2140 2100 0 0 {name=lmkb1g lab=vbcm}
 C {devices/lab_pin.sym} 2180 2130 0 1 {name=lmkb1s lab=vss}
 C {devices/lab_pin.sym} 2180 2100 0 1 {name=lmkb1b lab=vss}
 T {tail reference: std vt L 8, a few hundred nA (the L 20 nfet model fails to converge at ss -40 C)} 2200 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 2100 0 0 {name=MKBD L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 2100 0 0 {name=MKBD L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 2070 0 1 {name=lmkbdt lab=vdd}
 C {devices/lab_pin.sym} 2500 2100 0 0 {name=lmkbdg lab=kb}
 C {devices/lab_pin.sym} 2540 2130 0 1 {name=lmkbds lab=kb}
 C {devices/lab_pin.sym} 2540 2100 0 1 {name=lmkbdb lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2880 2100 0 0 {name=MKTA L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 2100 0 0 {name=MKTA L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 2070 0 1 {name=lmktt lab=vdd}
 C {devices/lab_pin.sym} 2860 2100 0 0 {name=lmktg lab=kb}
 C {devices/lab_pin.sym} 2900 2130 0 1 {name=lmkts lab=ksa}
 C {devices/lab_pin.sym} 2900 2100 0 1 {name=lmktb lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3240 2100 0 0 {name=MKTB L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 2100 0 0 {name=MKTB L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3260 2070 0 1 {name=lmkttb lab=vdd}
 C {devices/lab_pin.sym} 3220 2100 0 0 {name=lmktgb lab=kb}
 C {devices/lab_pin.sym} 3260 2130 0 1 {name=lmktsb lab=ksb}
 C {devices/lab_pin.sym} 3260 2100 0 1 {name=lmktbb lab=vdd}
-T {tails: one a pair, 1/10 of the reference each} 2920 2030 0 0 0.2 0.2 {}
+T {tails: one a pair, W 0.42 against the diode's 8 (narrow devices carry more than W scales: 33 nA a tail from 58 nA at tt); L 4 keeps the gate node kb light, which the reference alone discharges from vdd at power-up: at L 20 that took 5 us at ff -40 C} 2920 2030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=MKFP L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2470 0 1 {name=lmkfpt lab=vdd}
 C {devices/lab_pin.sym} -20 2500 0 0 {name=lmkfpg lab=outp}
