@@ -308,3 +308,11 @@ Each entry names the run that showed it (bench and corner, schematic unless said
      of its own (pm_cm_ff_cold) and stands in signoff/pending. Not yet tried: degenerating the
      keeper's pairs (about 2 Mohm in each source would halve the gm for some 30 mV of headroom), or
      a keeper reference that falls with temperature.
+51. **ota_dc's operating point failed again at ff 1.7 V -40 C** (row ota_gain_ff_cold_lowvdd,
+   `signoff run signoff/caelum.toml` after entry 50's keeper change: "Transient op failed" at the
+   stand-in point vod = -0.10 V only; the same bench converged with the L 20 keeper). The keeper's
+   nodes carry tens of nA through long devices, and with the cmfb's floating plates the 1e12 ohm
+   floor left the Newton iteration too little to hold on to. Fix in the bench: rshunt 1e10 ohm. All
+   21 points converge at that corner, with the keeper's nodes within 1 mV of the 1e12 solution at
+   the points that converged before; the gain moves by 0.04 dB at tt (89.90 -> 89.86) and 0.02 dB at
+   ff_hot (`signoff sim signoff/caelum.toml ota_dc`, four corners and both low-supply rows).
