@@ -26,13 +26,17 @@ def figures(capsys):
     return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
+def measured(tmp_path, capsys, *waveforms):
+    assert startup.main(folder(tmp_path, *waveforms)) == 0
+    return figures(capsys)
+
+
 def test_known_time_on_either_integrator(tmp_path, capsys):
     time, p1, p2 = waves()
     late = np.where(time < 2.03e-6, 0.05, 0.005)
     quiet = np.full_like(time, 0.001)
     for cm1, cm2 in ((late, quiet), (quiet, -late)):
-        assert startup.main(folder(tmp_path, time, p1, p2, cm1, cm2)) == 0
-        out = figures(capsys)
+        out = measured(tmp_path, capsys, time, p1, p2, cm1, cm2)
         assert out["t_us"] == pytest.approx((2.0e-6 + P1_READ - 1e-6) * 1e6, abs=1e-5)
         assert out["cm_end_mv"] == pytest.approx(5.0, rel=1e-3)
 
@@ -41,13 +45,11 @@ def test_spike_counts_only_where_sampled(tmp_path, capsys):
     time, p1, p2 = waves()
     base = np.where(time < 1.2e-6, 0.05, 0.002)
     between = base + np.where((time > 3.02e-6) & (time < 3.03e-6), 0.04, 0.0)
-    assert startup.main(folder(tmp_path, time, p1, p2, between, base)) == 0
-    short = figures(capsys)["t_us"]
+    short = measured(tmp_path, capsys, time, p1, p2, between, base)["t_us"]
     assert short < 0.3
     fall = 3.0e-6 + P1_READ
     on_read = base + np.where((time > fall - 3e-9) & (time < fall + 3e-9), -0.04, 0.0)
-    assert startup.main(folder(tmp_path, time, p1, p2, on_read, base)) == 0
-    out = figures(capsys)
+    out = measured(tmp_path, capsys, time, p1, p2, on_read, base)
     assert out["t_us"] == pytest.approx((3.0e-6 + P2_READ - 1e-6) * 1e6, abs=1e-5)
     assert out["ripple_mv"] == pytest.approx(0.0, abs=1e-6)
 

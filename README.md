@@ -34,9 +34,24 @@ only) is what every modulator bench simulates, in both integrators for the OTA.
 
 ## Results
 
-@RESULTS@
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| OTA DC gain over +-0.5 V out, clocked cmfb | >= 80 dB | 89.9 | 86.5 | 85.4 | 85.6 | ota_dc, extracted |
+| both input pairs on (tail headroom) | >= 100 mV | 403 | 222 | 404 | 614 | ota_dc, extracted |
+| int1 phase margin, worst phase | >= 60 deg | 66.1 | 68.1 | 66.8 | 64.2 | loop, extracted |
+| int2 phase margin, worst phase | >= 60 deg | 81.2 | 81.9 | 82.0 | 80.7 | loop, extracted OTA |
+| gain-booster loops, least phase margin | >= 45 deg | 58.3 | 59.5 | 58.3 | 59.2 | loop, extracted |
+| CM loops, least phase margin | >= 45 deg | 56.2 | 69.6 | 73.9 | 52.6 | loop, extracted |
+| int1 settling to 0.05% of 0.4 V | <= 35 ns | 28.1 | 30.7 | 33.3 | 25.6 | settle, extracted |
+| input noise, 10 Hz-78.125 kHz (estimate) | <= 25 uV (15 own) | 10.46 | 8.73 | 11.66 | 12.88 | noise, extracted |
+| start-up to both CMs within 20 mV | <= 5 us | 2.35 | 3.60 | 2.65 | 1.85 | startup, extracted |
+| +-150 mV recovered, worst error | <= 1 % FS | 0.070 | 0.093 | 0.073 | 0.059 | dc, extracted |
+| supply power | <= 4.5 mW at tt | 3.83 | 3.42 | 3.62 | 4.25 | dc, extracted |
+| same, 5 mismatch samples at tt | <= 1 % FS | 0.229-0.554 | | | | dc, extracted |
+| comparator offset, sigma of 20 samples | reported | 2.19 mV | | | | comp, schematic |
+| SNDR at -6 dBFS, stability to -3 dBFS, model agreement | on the model | not built yet | | | | |
 
-Each figure is from `signoff run signoff/caelum.toml` (@RUNDATE@), whose run folders are under
+Each figure is from `signoff run signoff/caelum.toml` (run of 2026-12-23, 18:39-19:22 UTC; the ota_dc rows moved by at most 0.04 dB with the bench's later floor-conductance change, design notes entry 51), whose run folders are under
 `build/signoff/caelum/spec/BENCH/CORNER`, at its four corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
 ss_hot (1.7 V, 125 C) and ff_hot (1.9 V, 125 C), with the resistors and capacitors high at ss and low at
 ff. "Extracted" rows simulate int1_core and the OTA from the drawn layout, extracted by Magic
@@ -45,7 +60,15 @@ are their schematics with junction areas and estimated wire loads. Nothing here 
 which is not built yet. The crossings of the specification's ranges (`make crossings`) and the DC
 transfer sweep (`make dc-sweep`) are recorded in the datasheet.
 
-@BENCHMARK@
+Run times. `.ci/run` on a clean clone (a sibling folder, empty HOME), on this design: 55 minutes on 8 cores,
+with two other sweeps (`make crossings`, `make dc-sweep`) sharing the cores for most of it; its
+`signoff run signoff/caelum.toml` spec group took 3083 s of that, and `signoff/int1_core.toml` (DRC, LVS,
+extraction, core_gain and the layout fault) under 2 minutes. The CI run before it, on the same machine
+without other load, took 1444 s. The 30-minute aim was not shown on this design: CI was not
+rerun alone. Drawing and extracting int1_core (`make layout extracted`) takes about 8 s; Magic's
+extraction inside the sign-off about 7 s. The dc deck on the extracted core took 975 s at ss_hot and
+995 s at tt in that CI run, one thread each, with up to 16 runs on 8 cores (4.0 minutes at tt alone,
+design notes entry 41).
 
 Block figures, the crossings, the DC sweep and the project's own rows are in the datasheet
 ([docs/datasheet.md](docs/datasheet.md)); the review cases and their state in
