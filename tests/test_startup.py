@@ -59,8 +59,7 @@ def test_ripple_is_the_worst_of_both(tmp_path, capsys):
     small = 0.002 * np.sin(2 * np.pi * time / PERIOD)
     large = 0.003 * np.sin(2 * np.pi * time / PERIOD)
     for cm1, cm2 in ((small, large), (large, small)):
-        assert startup.main(folder(tmp_path, time, p1, p2, cm1, cm2)) == 0
-        assert figures(capsys)["ripple_mv"] == pytest.approx(6.0, rel=1e-2)
+        assert measured(tmp_path, capsys, time, p1, p2, cm1, cm2)["ripple_mv"] == pytest.approx(6.0, rel=1e-2)
 
 
 def test_never_settling_fails(tmp_path):
