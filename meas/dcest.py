@@ -17,6 +17,17 @@ import numpy as np
 from meas.wave import MeasureError, column, crossings, figure, read, run_dir
 
 
+def recover(decisions, states1, a1, fs):
+    """FS mean(d) + (y1[N] - y1[0]) / (a1 N), from N decisions of +-1 and the N + 1 first-integrator states around them."""
+    decisions = np.asarray(decisions, dtype=float)
+    states1 = np.asarray(states1, dtype=float)
+    if len(decisions) == 0 or len(states1) != len(decisions) + 1:
+        raise MeasureError(f"{len(decisions)} decisions need {len(decisions) + 1} states, not {len(states1)}")
+    if np.any(np.abs(decisions) != 1):
+        raise MeasureError("decisions must be +1 or -1")
+    return fs * decisions.mean() + (states1[-1] - states1[0]) / (a1 * len(decisions))
+
+
 def estimate(time, phase, bit, y1, y2, start, cycles, a1, g, fs, before=1e-9):
     """Recovered input, resonator term and phase edges of the `cycles` cycles whose first sampling phase ends after `start`."""
     if np.max(phase) - np.min(phase) < 0.5:
@@ -40,7 +51,7 @@ def estimate(time, phase, bit, y1, y2, start, cycles, a1, g, fs, before=1e-9):
     if np.any(np.abs(logic - middle) < 0.25 * swing):
         raise MeasureError("the bit is between levels where it is read")
     decisions = np.where(logic > middle, 1.0, -1.0)
-    recovered = fs * decisions.mean() + (states1[-1] - states1[0]) / (a1 * cycles)
+    recovered = recover(decisions, states1, a1, fs)
     return recovered, (g / a1) * states2.mean(), edges
 
 

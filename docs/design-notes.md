@@ -316,3 +316,13 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    21 points converge at that corner, with the keeper's nodes within 1 mV of the 1e12 solution at
    the points that converged before; the gain moves by 0.04 dB at tt (89.90 -> 89.86) and 0.02 dB at
    ff_hot (`signoff sim signoff/caelum.toml ota_dc`, four corners and both low-supply rows).
+52. **The model's first integrator went to nan on the second cycle** (nominal parameters, no
+   noise, `vvp build/model/caelum_tb`). The noise generator turned its 53-bit draw into a real with
+   `$itor`, which takes a 32-bit integer, so the uniform draw could fall outside (0, 1) and its
+   logarithm be nan; zero noise times nan is still nan. Fix: `real'()` on the whole draw, and a test that
+   recovers the noise samples from the model's own states (sigma within 2%, white, in-band rms
+   within 6%).
+53. **The model read a table path as a number** (nominal parameters: "'nominal.transfer' is not a
+   number"). Icarus compares a `case` on a string variable with string labels as bit vectors of
+   unequal width (vvp: "%cmp/u operand width mismatch"), so keys fell into the wrong branch. Fix: an `if` chain of string equalities,
+   and a test that drops each of the 17 keys in turn and expects the run to fail naming it.
