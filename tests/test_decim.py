@@ -133,3 +133,12 @@ def test_figures_are_the_only_assignments(tmp_path, capsys):
     assert all(line.startswith(("pass: ", "FAIL: ")) for line in lines if line not in figures)
     for line in figures:
         float(line.split(" = ")[1])
+
+
+def test_whole_bench_on_the_model(tmp_path, capsys):
+    assert decim.main(["--out", str(tmp_path / "build"), "--model", str(ROOT / "model"), "--rtl", str(ROOT / "rtl/caelum_sinc3.sv")]) == 0
+    out = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in out if " = " in line)
+    assert figures["failures"] == "0" and figures["reset_unknown"] == "0"
+    assert float(figures["code_150mv"]) == pytest.approx(16384, abs=328)
+    assert float(figures["code_minus150mv"]) == pytest.approx(-16384, abs=328)
