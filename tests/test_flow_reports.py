@@ -106,10 +106,14 @@ def test_route_drc_must_be_a_count():
 def test_route_check():
     check = reports.route_check(case("route_check.rpt"))
     assert check == {"antenna_nets": 1, "unrouted_nets": 2, "routed_nets": 1044}
+    clean = reports.route_check(case("route_check_clean.rpt"))
+    assert clean == {"antenna_nets": 0, "unrouted_nets": 0, "routed_nets": 1044}
     with pytest.raises(reports.ReportError, match="unrouted_nets"):
         reports.route_check(case("route_check_no_unrouted.rpt"))
     with pytest.raises(reports.ReportError, match="no count"):
         reports.route_check(case("route_check.rpt").replace("unrouted nets 2", "unrouted nets two"))
+    with pytest.raises(reports.ReportError, match="no net was checked"):
+        reports.route_check(case("route_check_clean.rpt").replace("pins 1044", "pins 0"))
 
 
 def test_final_design():
