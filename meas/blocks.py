@@ -1,0 +1,146 @@
+"""The model's parameters from block runs on transistors: the otas' transfer, the coefficients, settling.
+
+Coefficients come from a regression over the cycles of one run, each cycle's change of state against
+what it integrated: y1[n+1] - y1[n] = a1 u[n] - b1 d[n] - g y2[n] + c1, and the same for the second
+integrator without the resonator. The bit alternates, so the DAC term and the input terms are apart.
+"""
+
+import re
+
+import numpy as np
+
+from meas.wave import MeasureError, crossings
+
+GAIN_POINTS = 27
+
+
+def transfer(target, outputs, log):
+    """Both otas' dc transfer: (output, gain) rows, output rising, for each of `outputs`.
+
+    target and outputs are model_ota's dc sweeps; the gains are its ac points ('gain level g1 g2'
+    lines of the log). The first and last rows are the least and largest output of the sweep, the
+    states' saturation; between them, each ac point where the output still rises with the target.
+    """
+    points = []
+    for line in log.splitlines():
+        if line.startswith("gain "):
+            words = line.split()[1:]
+            try:
+                points.append([float(word) for word in words])
+            except ValueError:
+                raise MeasureError(f"model_ota: unreadable line '{line.strip()}'") from None
+            if len(words) != 1 + len(outputs):
+                raise MeasureError(f"model_ota: '{line.strip()}' wants {1 + len(outputs)} numbers")
+    if len(points) != GAIN_POINTS:
+        raise MeasureError(f"model_ota: {len(points)} gain points, {GAIN_POINTS} expected")
+    points = np.array(points)
+    if not np.all(np.isfinite(points)) or np.any(points[:, 1:] <= 0):
+        raise MeasureError("model_ota: a gain point is not finite or has no gain")
+    points = points[np.argsort(points[:, 0])]
+    order = np.argsort(target)
+    tables = []
+    for index, output in enumerate(outputs, 1):
+        swept = np.asarray(output)[order]
+        if not np.all(np.isfinite(swept)):
+            raise MeasureError("model_ota: the dc sweep is not finite")
+        low, high = float(np.min(swept)), float(np.max(swept))
+        levels = np.interp(points[:, 0], np.asarray(target)[order], swept)
+        rows = [(low, points[0, index])]
+        for level, gain in zip(levels, points[:, index]):
+            if level > rows[-1][0] + 1e-3 and level < high - 1e-3:
+                rows.append((level, gain))
+        rows.append((high, points[-1, index]))
+        table = np.array(rows)
+        if len(table) < 10 or low > -0.5 or high < 0.5:
+            raise MeasureError(f"model_ota: the transfer spans {low:.3f} to {high:.3f} V only")
+        tables.append(table)
+    return tables
+
+
+def cycle_reads(time, phase, before=1e-9):
+    """Read times, one a cycle: just before each end of the sampling phase, as the dc estimate reads."""
+    if np.max(phase) - np.min(phase) < 0.5:
+        raise MeasureError("the sampling phase does not switch")
+    edges = crossings(time, phase)[1]
+    if len(edges) < 8:
+        raise MeasureError(f"only {len(edges)} sampling phases")
+    return edges - before, float(np.median(np.diff(edges)))
+
+
+def decisions(time, bit, reads, period):
+    """+-1 for each cycle, read a quarter period after the sampling phase ends."""
+    logic = np.interp(reads + 1e-9 + period / 4, time, bit)
+    swing = np.max(bit) - np.min(bit)
+    if swing < 0.5:
+        raise MeasureError("the bit never switches")
+    middle = 0.5 * (np.max(bit) + np.min(bit))
+    if np.any(np.abs(logic - middle) < 0.25 * swing):
+        raise MeasureError("the bit is between levels where it is read")
+    return np.where(logic > middle, 1.0, -1.0)
+
+
+def regression(deltas, terms, names):
+    """Least-squares coefficients of deltas on the columns of terms, with an offset; and the rms residual."""
+    matrix = np.column_stack([*terms, np.ones(len(deltas))])
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasureError(f"the run does not tell {', '.join(names)} apart")
+    solution, *_ = np.linalg.lstsq(matrix, deltas, rcond=None)
+    residual = float(np.sqrt(np.mean((matrix @ solution - deltas) ** 2)))
+    return dict(zip([*names, "offset"], solution)), residual
+
+
+def coefficients(columns, start):
+    """a1, b1, g, a2, b2 (and residuals) from model_coef's cycles after `start`."""
+    time = columns["time"]
+    reads, period = cycle_reads(time, columns["p1"])
+    reads = reads[reads > start]
+    if len(reads) < 32:
+        raise MeasureError(f"only {len(reads)} cycles after {start * 1e6:.2f} us")
+    bit = decisions(time, columns["bit"], reads[:-1], period)
+    at = {name: np.interp(reads, time, columns[name]) for name in ("y1", "y2", "u", "r2", "x2")}
+    first, residual1 = regression(
+        np.diff(at["y1"]), [at["u"][:-1], -bit, -at["r2"][:-1]], ["a1", "b1", "g"])
+    second, residual2 = regression(np.diff(at["y2"]), [at["x2"][:-1], -bit], ["a2", "b2"])
+    found = {"a1": first["a1"], "b1": first["b1"], "g": first["g"], "a2": second["a2"], "b2": second["b2"],
+             "residual1": residual1, "residual2": residual2, "period": period}
+    return found
+
+
+def last_outside(time, error, band):
+    """Last time that error is above band, placed by linear interpolation; None if never."""
+    outside = np.nonzero(error > band)[0]
+    if not len(outside):
+        return None
+    index = int(outside[-1])
+    if index + 1 >= len(error):
+        raise MeasureError("the error is still outside the band at the end of the phase")
+    share = (error[index] - band) / (error[index] - error[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def step_dynamics(time, output, rise, fall, low=1e-3, high=0.1):
+    """(slope, tau, step) of one integrating phase.
+
+    slope: the largest rate toward the final value after the farthest point from it, so that the
+    wrong-way kick as the phase opens is not taken for slewing. tau: from the last times that the
+    error leaves `high` and `low` of the step, tau = (t_low - t_high) / ln(high / low), which holds
+    for an exponential tail and does not trip on ringing.
+    """
+    inside = (time >= rise) & (time <= fall)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("too few points in the integrating phase")
+    t, y = time[inside], output[inside]
+    final = float(np.mean(y[t >= fall - 2e-9]))
+    step = final - float(y[0])
+    if abs(step) < 1e-6:
+        raise MeasureError("the integrating phase has no step")
+    error = np.abs(final - y) / abs(step)
+    farthest = int(np.argmax(error))
+    rates = np.diff(y[farthest:]) / np.diff(t[farthest:]) * np.sign(step)
+    if not len(rates):
+        raise MeasureError("the output never moves toward its final value")
+    t_high = last_outside(t, error, high)
+    t_low = last_outside(t, error, low)
+    if t_high is None or t_low is None or t_low <= t_high:
+        raise MeasureError("the step does not cross both settling bands")
+    return float(np.max(rates)), (t_low - t_high) / np.log(high / low), step

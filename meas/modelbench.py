@@ -1,0 +1,283 @@
+"""The model and agree command benches: block runs on transistors at this corner give every parameter
+of the modulator's real-number model, which then runs in Icarus.
+
+model: the SNDR of a -6 dBFS tone and the largest integrator state under a -3 dBFS tone.
+sweep (outside CI): SNDR against level and tone frequency, and recovery from overload.
+agree: the dc deck on transistors and the model on the same +-150 mV inputs, recovered by the same
+definition (the bit count corrected by the first integrator's change of state).
+"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import blocks, dcest, noise, settle, spicerun
+from meas import sndr as spectrum
+from meas.wave import MeasureError, column, figure, log_value, read, run_dir
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = {
+    "coef": "benches/model_coef.sp",
+    "ota": "benches/model_ota.sp",
+    "settle": "benches/settle.sp",
+    "comp": "benches/comp.sp",
+    "noise": "benches/noise.sp",
+}
+COEF_START = 5e-6
+FULL_SCALE = 0.3
+CLOCK = 10e6
+BAND = 78125.0
+TONE_BIN = 53
+DESIGN_A1 = 0.4
+DC_START = 5e-6
+SETTLE_CYCLES = 50
+WARMUP = 16
+HELD = 128
+
+
+def int2_dynamics(columns, start, least=0.04):
+    """Largest slope and median time constant of int2's integrating phases with steps over `least` V."""
+    time = columns["time"]
+    slopes, taus = [], []
+    for rise, fall in settle.pulses(time, columns["p2"]):
+        if rise < start:
+            continue
+        slope, tau, step = blocks.step_dynamics(time, columns["y2"], rise, fall)
+        if abs(step) > least:
+            slopes.append(slope)
+            taus.append(tau)
+    if len(taus) < 8:
+        raise MeasureError(f"model_coef: only {len(taus)} steps of int2 over {least * 1e3:.0f} mV")
+    return max(slopes), float(np.median(taus))
+
+
+def characterise(folder, temp, jobs=None):
+    """Runs the blocks, and any other `jobs` beside them, in folder; returns (parameters, tables,
+    sources, extra figures)."""
+    logs = spicerun.run_all({**(jobs or {}), **BLOCKS}, folder)
+    path = folder / "ota" / "model_ota.dat"
+    data = read(path)
+    target, vod1, vod2 = (column(data, key, path) for key in ("v-sweep", "vod1", "vod2"))
+    table1, table2 = blocks.transfer(target, [vod1, vod2], logs["ota"])
+
+    coef_file = folder / "coef" / "model_coef.dat"
+    coef = read(coef_file)
+    coef = {name: column(coef, name, coef_file) for name in ("time", "p1", "p2", "bit", "y1", "y2", "u", "r2", "x2")}
+    found = blocks.coefficients(coef, COEF_START)
+    slew2, tau2 = int2_dynamics(coef, COEF_START)
+
+    settle_file = folder / "settle" / "settle.dat"
+    data = read(settle_file)
+    time, y1, p2 = (column(data, name, settle_file) for name in ("time", "y1", "p2"))
+    _, _, _, window = settle.settle_time(time, y1, p2)
+    rise, fall = max(settle.pulses(time, p2), key=lambda pulse: pulse[1] - pulse[0])
+    slew1, tau1, _ = blocks.step_dynamics(time, y1, rise, fall)
+
+    noise_in = read(folder / "noise" / "noise_in.dat")
+    closed = read(folder / "noise" / "noise_cl.dat")
+    freq, density = noise_in.values()
+    names = list(closed)
+    cs = log_value(logs["noise"], "cs1_pf") * 1e-12
+    ktc, in_band, folded, _ = noise.budget(freq, density, (closed[names[0]].real, closed[names[1]]), cs, temp)
+
+    parameters = {
+        "fs_hz": CLOCK,
+        "fullscale_v": found["b1"] / found["a1"],
+        "band_hz": BAND,
+        "a1": found["a1"],
+        "a2": found["a2"],
+        "g": found["g"],
+        "tau1_s": tau1,
+        "slew1_vps": slew1,
+        "tau2_s": tau2,
+        "slew2_vps": slew2,
+        "t_int_s": window,
+        "comp_offset_v": log_value(logs["comp"], "offset_mv") * 1e-3,
+        "comp_hysteresis_v": abs(log_value(logs["comp"], "hyst_mv")) * 1e-3,
+        "noise_inband_vrms": math.sqrt(ktc + in_band + folded),
+    }
+    sources = {
+        "fullscale_v": "model_coef: the first integrator's dac coefficient over a1",
+        "a1": "model_coef: regression of int1's change of state on the input",
+        "a2": "model_coef: regression of int2's change of state on its input",
+        "g": "model_coef: regression of int1's change of state on y2, sign included (+ is -g y2)",
+        "tau1_s": "settle: tail of the 0.4 V step, from its last exits from 10% and 0.1%",
+        "slew1_vps": "settle: largest slope of the 0.4 V step",
+        "tau2_s": "model_coef: median tail of int2's steps over 40 mV, from their last exits from 10% and 0.1%",
+        "slew2_vps": "model_coef: largest slope of int2's steps (up to 0.1 V)",
+        "t_int_s": "settle: the integrating phase's length",
+        "comp_offset_v": "comp: midpoint of the slow ramp's up and down flips",
+        "comp_hysteresis_v": "comp: the ramp's up less its down flip",
+        "noise_inband_vrms": "noise: .noise plus kT/C, an estimate",
+        "transfer1": "model_ota: int1's ota, dc points over +-1.3 V target",
+        "transfer2": "model_ota: int2's ota, dc points over +-1.3 V target",
+    }
+    extra = {"b2_over_a2": found["b2"] / found["a2"], "residual1": found["residual1"], "residual2": found["residual2"]}
+    return parameters, (table1, table2), sources, extra
+
+
+def write_parameters(folder, parameters, tables, seed):
+    paths = []
+    for index, table in enumerate(tables, 1):
+        path = folder / f"transfer{index}.tbl"
+        path.write_text("".join(f"{output:.9e} {gain:.9e}\n" for output, gain in table))
+        paths.append(path)
+    lines = [f"{name} {value:.9e}" for name, value in parameters.items()]
+    lines += [f"transfer{index} {path}" for index, path in enumerate(paths, 1)]
+    lines.append(f"seed {seed}")
+    path = folder / "model.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(folder, params, name):
+    """Runs the model on folder/name.in, one input a cycle; returns (d as +-1, y1, y2) a cycle."""
+    binary = folder / "caelum_tb"
+    if not binary.is_file():
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/caelum_model.sv"),
+                        str(ROOT / "model/caelum_tb.sv")], check=True)
+    source, out = folder / f"{name}.in", folder / f"{name}.out"
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+input={source}", f"+out={out}"],
+                            capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in (result.stdout + result.stderr).upper():
+        raise MeasureError(f"model run {name} failed: see {folder / (name + '.log')}")
+    bits, y1, y2 = spectrum.read_record(out)
+    cycles = sum(1 for line in source.read_text().splitlines() if line.strip())
+    if y1 is None or len(bits) != cycles:
+        raise MeasureError(f"model run {name}: {len(bits)} cycles of output for {cycles} of input")
+    return bits, y1, y2
+
+
+def report(parameters, sources, extra):
+    for name, value in parameters.items():
+        print(f"parameter {name} {value:.6g} from {sources.get(name, 'the specification (clock, band)')}")
+    for name in ("transfer1", "transfer2"):
+        print(f"parameter {name} from {sources[name]}")
+    figure("a1", parameters["a1"], 6)
+    figure("a2", parameters["a2"], 6)
+    figure("g", parameters["g"], 5)
+    figure("fullscale_mv", parameters["fullscale_v"] * 1e3, 6)
+    figure("b2_over_a2_mv", extra["b2_over_a2"] * 1e3, 6)
+    figure("tau1_ns", parameters["tau1_s"] * 1e9)
+    figure("slew1_v_per_us", parameters["slew1_vps"] * 1e-6)
+    figure("tau2_ns", parameters["tau2_s"] * 1e9)
+    figure("slew2_v_per_us", parameters["slew2_vps"] * 1e-6)
+    figure("t_int_ns", parameters["t_int_s"] * 1e9)
+    figure("comp_offset_mv", parameters["comp_offset_v"] * 1e3)
+    figure("comp_hysteresis_mv", parameters["comp_hysteresis_v"] * 1e3)
+    figure("noise_uvrms", parameters["noise_inband_vrms"] * 1e6)
+
+
+def model_bench(folder, params):
+    spectrum.tone_input(folder / "tone6.in", -6.0, TONE_BIN)
+    bits, _, _ = simulate(folder, params, "tone6")
+    figure("sndr_db", spectrum.sndr(bits[spectrum.SKIP:], CLOCK, BAND, TONE_BIN))
+    spectrum.tone_input(folder / "tone3.in", -3.0, TONE_BIN)
+    _, y1, y2 = simulate(folder, params, "tone3")
+    figure("peak_state_v", spectrum.peak_state(y1, y2))
+    figure("peak_y1_v", np.max(np.abs(y1)))
+    figure("peak_y2_v", np.max(np.abs(y2)))
+
+
+def agree_bench(folder, params):
+    """Both recovered by the dc row's definition, with the design's a1 in the correction term."""
+    path = folder / "blocks" / "dc" / "dc.dat"
+    data = read(path)
+    time = column(data, "time", path)
+    signals = [column(data, name, path) for name in ("p1", "bit", "y1", "y2", "vin")]
+    level = FULL_SCALE / 2
+    inputs = np.concatenate([np.zeros(SETTLE_CYCLES), np.full(WARMUP + HELD, level), np.full(WARMUP + HELD + 1, -level)])
+    (folder / "dc.in").write_text("".join(f"{value:.9e}\n" for value in inputs))
+    bits, y1, _ = simulate(folder, params, "dc")
+    worst = 0.0
+    for segment in range(2):
+        begin = DC_START + segment * (WARMUP + HELD) * 1e-7
+        found, _, edges = dcest.estimate(time, *signals[:4], begin + WARMUP * 1e-7, HELD, DESIGN_A1, 0.0, FULL_SCALE)
+        first = SETTLE_CYCLES + segment * (WARMUP + HELD) + WARMUP
+        modelled = dcest.recover(bits[first:first + HELD], y1[first:first + HELD + 1], DESIGN_A1, FULL_SCALE)
+        figure(f"transistor{segment}_mv", found * 1e3, 6)
+        figure(f"model{segment}_mv", modelled * 1e3, 6)
+        worst = max(worst, abs(modelled - found) / FULL_SCALE * 100)
+    figure("diff_pct", worst)
+
+
+SWEEP_LEVELS = (-60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1, 0)
+SWEEP_BINS = (13, 53, 107, 163, 217, 271, 331, 383, 433, 487)
+OVERLOAD_CYCLES = 4096
+STATE_RANGE = 0.5
+
+
+def recovery(y1, y2, start):
+    """Cycles from `start` until both states stay inside the ota's +-0.5 V range."""
+    outside = np.nonzero(np.maximum(np.abs(y1[start:]), np.abs(y2[start:])) > STATE_RANGE)[0]
+    return int(outside[-1]) + 1 if len(outside) else 0
+
+
+def sweep_bench(folder, params):
+    """Outside CI: SNDR against level and against the tone's frequency, and recovery from overload."""
+    for level in SWEEP_LEVELS:
+        name = f"level{abs(level)}"
+        spectrum.tone_input(folder / f"{name}.in", float(level), TONE_BIN)
+        bits, y1, y2 = simulate(folder, params, name)
+        label = f"m{abs(level)}" if level else "0"
+        try:
+            figure(f"sndr_{label}dbfs_db", spectrum.sndr(bits[spectrum.SKIP:], CLOCK, BAND, TONE_BIN))
+        except MeasureError as error:
+            print(f"sndr at {level} dBFS: no figure ({error})")
+        figure(f"peak_{label}dbfs_v", spectrum.peak_state(y1, y2))
+    for tone_bin in SWEEP_BINS:
+        name = f"bin{tone_bin}"
+        spectrum.tone_input(folder / f"{name}.in", -6.0, tone_bin)
+        bits, _, _ = simulate(folder, params, name)
+        figure(f"sndr_bin{tone_bin}_db", spectrum.sndr(bits[spectrum.SKIP:], CLOCK, BAND, tone_bin))
+    cycles = np.arange(spectrum.SKIP + OVERLOAD_CYCLES + spectrum.SKIP + spectrum.POINTS)
+    normal = FULL_SCALE * 10 ** (-6 / 20) * np.sin(2 * np.pi * TONE_BIN * cycles / spectrum.POINTS)
+    overloads = {
+        "0dbfs": FULL_SCALE * np.sin(2 * np.pi * TONE_BIN * cycles / spectrum.POINTS),
+        "dc120": np.full(len(cycles), 1.2 * FULL_SCALE),
+    }
+    end = spectrum.SKIP + OVERLOAD_CYCLES
+    for label, overload in overloads.items():
+        inputs = np.where((cycles >= spectrum.SKIP) & (cycles < end), overload, normal)
+        name = f"overload_{label}"
+        (folder / f"{name}.in").write_text("".join(f"{value:.9e}\n" for value in inputs))
+        bits, y1, y2 = simulate(folder, params, name)
+        figure(f"overload_{label}_peak_v", spectrum.peak_state(y1[spectrum.SKIP:end], y2[spectrum.SKIP:end]))
+        figure(f"recovery_{label}_cycles", recovery(y1, y2, end))
+        figure(f"sndr_after_{label}_db", spectrum.sndr(bits[end + spectrum.SKIP:], CLOCK, BAND, TONE_BIN))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", "agree", "sweep"])
+    args = parser.parse_args(argv)
+    try:
+        folder = run_dir()
+        temp = os.environ.get("SIGNOFF_TEMP")
+        if temp is None:
+            raise MeasureError("SIGNOFF_TEMP is not set: run this as a command bench")
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        jobs = {"dc": "benches/dc.sp"} if args.bench == "agree" else {}
+        parameters, tables, sources, extra = characterise(folder / "blocks", float(temp), jobs)
+        report(parameters, sources, extra)
+        params = write_parameters(folder, parameters, tables, seed)
+        if args.bench == "model":
+            model_bench(folder, params)
+        elif args.bench == "sweep":
+            sweep_bench(folder, params)
+        else:
+            agree_bench(folder, params)
+    except (MeasureError, subprocess.CalledProcessError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

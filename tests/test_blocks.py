@@ -1,0 +1,168 @@
+import numpy as np
+import pytest
+
+from meas import blocks
+from meas.wave import MeasureError
+
+PERIOD = 100e-9
+
+
+def transfer_run(saturation1=0.9, saturation2=1.1, gain=3e4, clip1=None):
+    """model_ota's sweeps and log for tanh-shaped transfers whose gain falls as the output nears saturation."""
+    def shape(target, saturation):
+        return saturation * np.tanh(target / saturation)
+
+    target = np.concatenate([np.arange(0, 131) * 0.01, -np.arange(0, 131) * 0.01])
+    out1 = shape(target, saturation1)
+    if clip1 is not None:
+        out1 = np.minimum(out1, clip1)
+    out2 = shape(target, saturation2)
+    lines = ["Circuit: model_ota"]
+    for level in 2.6 * (np.arange(27) / 26 - 0.5):
+        gain1 = gain * (1 - (shape(level, saturation1) / saturation1) ** 2) + 1
+        gain2 = gain / 2 * (1 - (shape(level, saturation2) / saturation2) ** 2) + 1
+        lines.append(f"gain {level:.6g} {gain1:.6g} {gain2:.6g}")
+    return target, [out1, out2], "\n".join(lines)
+
+
+def test_transfer_ends_at_saturation():
+    target, outputs, log = transfer_run()
+    first, second = blocks.transfer(target, outputs, log)
+    assert first[-1, 0] == pytest.approx(0.9 * np.tanh(1.3 / 0.9), abs=1e-6)
+    assert second[0, 0] == pytest.approx(-1.1 * np.tanh(1.3 / 1.1), abs=1e-6)
+    assert np.all(np.diff(first[:, 0]) > 0)
+    assert first[np.argmin(np.abs(first[:, 0])), 1] == pytest.approx(3e4, rel=0.01)
+    assert second[np.argmin(np.abs(second[:, 0])), 1] == pytest.approx(1.5e4, rel=0.01)
+    assert first[-1, 1] < 0.2 * first[np.argmin(np.abs(first[:, 0])), 1]
+
+
+def test_transfer_drops_points_past_saturation():
+    target, outputs, log = transfer_run(clip1=0.7)
+    first, _ = blocks.transfer(target, outputs, log)
+    assert first[-1, 0] == pytest.approx(0.7)
+    assert np.count_nonzero(first[:, 0] > 0.7 - 1e-3) == 1
+
+
+@pytest.mark.parametrize("damage", ["drop", "garble", "zero_gain", "short_sweep"])
+def test_transfer_refuses_a_damaged_run(damage):
+    target, outputs, log = transfer_run()
+    lines = log.splitlines()
+    if damage == "drop":
+        lines.pop(10)
+    elif damage == "garble":
+        lines[10] = "gain 0.1 nan? 3e4"
+    elif damage == "zero_gain":
+        words = lines[10].split()
+        words[2] = "0"
+        lines[10] = " ".join(words)
+    else:
+        outputs = [np.clip(output, -0.3, 0.3) for output in outputs]
+    with pytest.raises(MeasureError):
+        blocks.transfer(target, outputs, "\n".join(lines))
+
+
+def coefficient_run(a1=0.4, b1=0.12, g=2.5e-3, a2=0.25, b2=0.075, cycles=80, start=5e-6):
+    """Waveforms of model_coef's kind, 1 ns apart: p1 high for the first 45 ns of each cycle, the
+    states stepping to their next values 50 ns in, the bit alternating and the inputs in four segments."""
+    time = start + 1e-9 * np.arange(cycles * 100)
+    cycle = (time - start) // PERIOD
+    cycle = cycle.astype(int)
+    into = time - start - cycle * PERIOD
+    quarter = cycles // 4
+    u = np.repeat([0.05, -0.05, 0.0, 0.0], quarter)
+    r2 = np.repeat([0.0, 0.0, 0.3, -0.3], quarter)
+    x2 = np.repeat([0.1, -0.1, 0.0, 0.0], quarter)
+    d = np.where(np.arange(cycles) % 2 == 0, 1.0, -1.0)
+    y1 = np.zeros(cycles + 1)
+    y2 = np.zeros(cycles + 1)
+    for n in range(cycles):
+        y1[n + 1] = y1[n] + a1 * u[n] - b1 * d[n] - g * r2[n] + 1e-5
+        y2[n + 1] = y2[n] + a2 * x2[n] - b2 * d[n] - 2e-5
+    after = np.where(into >= 50e-9, cycle + 1, cycle)
+    p1 = np.where(into < 45e-9, 1.8, 0.0)
+    return {
+        "time": time,
+        "p1": p1,
+        "p2": np.where((into >= 50e-9) & (into < 95e-9), 1.8, 0.0),
+        "bit": np.where(d[cycle] > 0, 1.8, 0.0),
+        "y1": y1[after],
+        "y2": y2[after],
+        "u": u[cycle],
+        "r2": r2[cycle],
+        "x2": x2[cycle],
+    }
+
+
+def test_coefficients_known_answer():
+    columns = coefficient_run()
+    found = blocks.coefficients(columns, 5e-6)
+    assert found["a1"] == pytest.approx(0.4, rel=1e-6)
+    assert found["b1"] == pytest.approx(0.12, rel=1e-6)
+    assert found["g"] == pytest.approx(2.5e-3, rel=1e-4)
+    assert found["a2"] == pytest.approx(0.25, rel=1e-6)
+    assert found["b2"] == pytest.approx(0.075, rel=1e-6)
+
+
+def test_coefficients_keep_the_resonator_sign_and_scale():
+    columns = coefficient_run(g=-2.5e-3, a1=0.2)
+    found = blocks.coefficients(columns, 5e-6)
+    assert found["g"] == pytest.approx(-2.5e-3, rel=1e-4)
+    assert found["a1"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_coefficients_need_the_terms_apart():
+    columns = coefficient_run()
+    columns["r2"] = np.zeros_like(columns["r2"])
+    with pytest.raises(MeasureError):
+        blocks.coefficients(columns, 5e-6)
+
+
+def step(tau=3e-9, slew=20e6, size=0.4, delay=1e-9, length=48e-9):
+    """A slew-then-exponential step from 0 to `size`: the slope is `slew` until the error is slew * tau."""
+    time = np.linspace(0, length, 4801)
+    knee = size - slew * tau
+    slewing = knee / slew if knee > 0 else 0.0
+    after = time - delay - slewing
+    output = np.where(time < delay, 0.0, np.where(after < 0, slew * (time - delay),
+                      size - (size - max(knee, 0.0)) * np.exp(-np.maximum(after, 0) / tau)))
+    return time, output
+
+
+@pytest.mark.parametrize("tau", [2e-9, 4e-9])
+def test_step_dynamics_known_answer(tau):
+    time, output = step(tau=tau, length=80e-9)
+    slope, fitted, size = blocks.step_dynamics(time, output, 0.0, 80e-9)
+    assert fitted == pytest.approx(tau, rel=0.01)
+    assert slope == pytest.approx(20e6, rel=0.01)
+    assert size == pytest.approx(0.4, rel=1e-3)
+
+
+def test_step_dynamics_falling_step():
+    time, output = step(slew=40e6)
+    slope, tau, size = blocks.step_dynamics(time, -output, 0.0, 48e-9)
+    assert size < 0
+    assert slope == pytest.approx(40e6, rel=0.01)
+    assert tau == pytest.approx(3e-9, rel=0.01)
+
+
+def test_step_dynamics_refuses_a_flat_phase():
+    time = np.linspace(0, 48e-9, 100)
+    with pytest.raises(MeasureError):
+        blocks.step_dynamics(time, np.zeros_like(time), 0.0, 48e-9)
+
+
+def test_step_dynamics_ignores_the_kick_and_ringing():
+    time, output = step(slew=20e6, size=0.45)
+    kicked = np.where(time < 1e-9, -0.05 * np.clip((time - 0.8e-9) / 0.1e-9, 0, 1), output - 0.05)
+    ring = 0.01 * np.exp(-time / 6e-9) * np.sin(2 * np.pi * time / 5e-9) * (time > 10e-9)
+    slope, tau, _ = blocks.step_dynamics(time, kicked, 0.0, 48e-9)
+    assert slope == pytest.approx(20e6, rel=0.02)
+    assert tau == pytest.approx(3e-9, rel=0.05)
+    _, ringing, _ = blocks.step_dynamics(time, output + ring, 0.0, 48e-9)
+    assert ringing == pytest.approx(3e-9, rel=0.05)
+
+
+def test_step_dynamics_refuses_an_unsettled_phase():
+    time, output = step(tau=20e-9)
+    with pytest.raises(MeasureError):
+        blocks.step_dynamics(time, output, 0.0, 48e-9)
