@@ -5,13 +5,15 @@ LEAVES = $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run build test pytest signoff pending tools crossings dc-sweep layout extracted layout-plot clean
+.PHONY: all run build test pytest signoff pending tools crossings dc-sweep layout extracted layout-plot model decim flow
+.PHONY: model-sweep decim-plot sinc3-layout-plot clean
 
 all: run
 
 tools:
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "error: PDK_ROOT must name the folder that holds sky130A" >&2; exit 1; }
-	@for tool in xschem ngspice magic signoff $(PYTHON); do \
+	@test -n "$(FLOW_HOME)" && test -d "$(FLOW_HOME)" || { echo "error: FLOW_HOME must name OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
+	@for tool in xschem ngspice magic iverilog vvp yosys openroad signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
 
 build: tools $(NETLISTS)
@@ -43,6 +45,34 @@ dc-sweep: build extracted
 	signoff sim signoff/caelum.toml dc --corner tt,ss_hot,ff_hot --samples 0 --at vdc=$(DC_LEVELS) \
 	  -j $(JOBS) --out build/dc_sweep
 	@cat build/dc_sweep/spec/table.md
+
+# the loop model's Icarus testbench: vvp build/model/caelum_tb +params=P +input=I +out=O
+MODEL = build/model/caelum_tb
+model: $(MODEL)
+$(MODEL): model/caelum_model.sv model/caelum_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+# the model at each sign-off corner, its parameters from that corner's block runs: SNDR against level
+# and tone frequency, and recovery from overload, outside CI (build/model_sweep/spec/table.md)
+model-sweep: build extracted
+	signoff sim sweeps/model.toml model_sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
+	  -j $(JOBS) --out build/model_sweep
+	@cat build/model_sweep/spec/table.md
+
+# the decimator's self-checking bench around the model at its nominal parameters, with the reset test
+decim:
+	$(PYTHON) -m meas.decim
+
+decim-plot: decim
+	$(PYTHON) docs/sinc3_plot.py
+
+# the decimator through the stock OpenROAD flow, sky130hd, 2 cores
+flow:
+	$(PYTHON) -m flow.run
+
+sinc3-layout-plot:
+	$(PYTHON_EXE) docs/layout_plot.py build/flow/results/sky130hd/caelum_sinc3/base/6_final.gds caelum_sinc3 docs/sinc3_layout.png 500
 
 pytest:
 	$(PYTHON) -m pytest -q tests
