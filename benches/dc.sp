@@ -36,6 +36,7 @@ xdut vdd 0 inp inn vrefp vrefn ibias clk bit caelum_mod
 xff clk bit 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 .save v(bit) v(xdut.p1) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(srcp) v(srcn) v(vdd) i(vvdd)
++ i(vrp) i(vrn) i(vinp) i(vinn)
 * klu: the whole-modulator transient runs about a quarter faster than with sparse
 .option klu
 .tran 0.5n {tend} 0 2n
@@ -54,5 +55,16 @@ let pwr = -v(vdd) * i(vvdd)
 meas tran pavg avg pwr from=5u to=33.8u
 let power_mw = pavg * 1e3
 print power_mw
+* average currents drawn from the references and the input pins, over the +vdc segment's held
+* cycles (tstart + 16 cycles to tstart + tseg)
+meas tran irp avg i(vrp) from=6.6u to=19.4u
+meas tran irn avg i(vrn) from=6.6u to=19.4u
+meas tran iip avg i(vinp) from=6.6u to=19.4u
+meas tran iin avg i(vinn) from=6.6u to=19.4u
+let vrefp_ua = -1e6 * irp
+let vrefn_ua = -1e6 * irn
+let inp_ua = -1e6 * iip
+let inn_ua = -1e6 * iin
+print vrefp_ua vrefn_ua inp_ua inn_ua
 .endc
 .end

@@ -1,6 +1,7 @@
 """Writes the datasheet's plots (docs/*.png) from the sign-off run's folders.
 
-    python3 docs/plots.py            after `signoff run signoff/caelum.toml`, from its dc, loop and noise runs at tt
+    python3 docs/plots.py            after `signoff run signoff/caelum.toml`, from its dc, loop and noise runs
+                                     and the model's -6 dBFS record at tt, and after `make model-sweep`
 
 Each plot's title names the run folder it was drawn from. These PNGs are generated: rerun this to
 renew them.
@@ -17,6 +18,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from meas import sndr  # noqa: E402
 from meas.wave import read  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff"
@@ -81,11 +83,56 @@ def noise(folder, out):
     plt.close(fig)
 
 
+def spectrum(folder, out):
+    bits, _, _ = sndr.read_record(folder / "tone6.out")
+    record = bits[sndr.SKIP : sndr.SKIP + sndr.POINTS]
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(record)) / len(record))
+    power = np.abs(np.fft.rfft(record * window)) ** 2
+    full_scale = (len(record) * 0.5 / 2) ** 2
+    freq = np.arange(len(power)) * sndr.FS_HZ / len(record)
+    fig, axis = plt.subplots(figsize=(7, 3.8))
+    axis.semilogx(freq[1:], 10 * np.log10(power[1:] / full_scale + 1e-30), color="k", linewidth=0.5)
+    axis.axvline(sndr.BAND_HZ, color="grey", linestyle="--")
+    axis.set_xlim(freq[1], freq[-1])
+    axis.set_ylim(-160, 10)
+    axis.set_xlabel("frequency, Hz")
+    axis.set_ylabel("dBFS (Hann, 2^16 points)")
+    axis.set_title(f"model at -6 dBFS, parameters from {folder.relative_to(ROOT)}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+
+
+def sndr_against_level(table, out):
+    """SNDR against input level at each corner, from make model-sweep's values.csv."""
+    rows = [line.split(",") for line in table.read_text().splitlines()[1:]]
+    fig, axis = plt.subplots(figsize=(7, 3.8))
+    corners = sorted({row[1] for row in rows})
+    for corner in corners:
+        points = []
+        for name, where, value, *_ in rows:
+            if where == corner and name.startswith("model_sweep.sndr_") and name.endswith("dbfs_db"):
+                label = name[len("model_sweep.sndr_") : -len("dbfs_db")]
+                points.append((-float(label[1:]) if label.startswith("m") else 0.0, float(value)))
+        points.sort()
+        if points:
+            axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
+    axis.set_xlabel("input level, dBFS")
+    axis.set_ylabel("SNDR, dB")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"model, parameters from each corner's block runs ({table.relative_to(ROOT)})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+
+
 def main():
     jobs = [
         (dc_run, RUNS / "caelum/spec/dc/tt", ROOT / "docs/dc_tt.png"),
         (loop_gain, RUNS / "caelum/spec/loop/tt", ROOT / "docs/loop_tt.png"),
         (noise, RUNS / "caelum/spec/noise/tt", ROOT / "docs/noise_tt.png"),
+        (spectrum, RUNS / "caelum/spec/model/tt", ROOT / "docs/spectrum_tt.png"),
     ]
     missing = [str(folder) for _, folder, _ in jobs if not folder.is_dir()]
     if missing:
@@ -94,6 +141,12 @@ def main():
     for job, folder, out in jobs:
         job(folder, out)
         print(f"wrote {out.relative_to(ROOT)}")
+    sweep = ROOT / "build/model_sweep/spec/values.csv"
+    if sweep.is_file():
+        sndr_against_level(sweep, ROOT / "docs/sndr_level.png")
+        print("wrote docs/sndr_level.png")
+    else:
+        print(f"no {sweep.relative_to(ROOT)}: docs/sndr_level.png not renewed (make model-sweep)")
     return 0
 
 
