@@ -9,6 +9,7 @@ import re
 
 import numpy as np
 
+from meas.dcest import read_bits
 from meas.wave import MeasureError, crossings
 
 GAIN_POINTS = 27
@@ -57,26 +58,14 @@ def transfer(target, outputs, log):
     return tables
 
 
-def cycle_reads(time, phase, before=1e-9):
-    """Read times, one a cycle: just before each end of the sampling phase, as the dc estimate reads."""
+def cycle_edges(time, phase):
+    """Ends of the sampling phase, one a cycle, and the median period."""
     if np.max(phase) - np.min(phase) < 0.5:
         raise MeasureError("the sampling phase does not switch")
     edges = crossings(time, phase)[1]
     if len(edges) < 8:
         raise MeasureError(f"only {len(edges)} sampling phases")
-    return edges - before, float(np.median(np.diff(edges)))
-
-
-def decisions(time, bit, reads, period):
-    """+-1 for each cycle, read a quarter period after the sampling phase ends."""
-    logic = np.interp(reads + 1e-9 + period / 4, time, bit)
-    swing = np.max(bit) - np.min(bit)
-    if swing < 0.5:
-        raise MeasureError("the bit never switches")
-    middle = 0.5 * (np.max(bit) + np.min(bit))
-    if np.any(np.abs(logic - middle) < 0.25 * swing):
-        raise MeasureError("the bit is between levels where it is read")
-    return np.where(logic > middle, 1.0, -1.0)
+    return edges, float(np.median(np.diff(edges)))
 
 
 def regression(deltas, terms, names):
@@ -92,11 +81,12 @@ def regression(deltas, terms, names):
 def coefficients(columns, start):
     """a1, b1, g, a2, b2 (and residuals) from model_coef's cycles after `start`."""
     time = columns["time"]
-    reads, period = cycle_reads(time, columns["p1"])
-    reads = reads[reads > start]
-    if len(reads) < 32:
-        raise MeasureError(f"only {len(reads)} cycles after {start * 1e6:.2f} us")
-    bit = decisions(time, columns["bit"], reads[:-1], period)
+    edges, period = cycle_edges(time, columns["p1"])
+    edges = edges[edges > start]
+    if len(edges) < 32:
+        raise MeasureError(f"only {len(edges)} cycles after {start * 1e6:.2f} us")
+    bit = read_bits(time, columns["bit"], edges[:-1], period)
+    reads = edges - 1e-9
     at = {name: np.interp(reads, time, columns[name]) for name in ("y1", "y2", "u", "r2", "x2")}
     first, residual1 = regression(
         np.diff(at["y1"]), [at["u"][:-1], -bit, -at["r2"][:-1]], ["a1", "b1", "g"])

@@ -28,6 +28,18 @@ def recover(decisions, states1, a1, fs):
     return fs * decisions.mean() + (states1[-1] - states1[0]) / (a1 * len(decisions))
 
 
+def read_bits(time, bit, edges, period):
+    """+-1 for each cycle, read a quarter period after its sampling phase ends (at `edges`)."""
+    logic = np.interp(edges + period / 4, time, bit)
+    swing = np.max(bit) - np.min(bit)
+    if swing < 0.5:
+        raise MeasureError("the bit never switches")
+    middle = 0.5 * (np.max(bit) + np.min(bit))
+    if np.any(np.abs(logic - middle) < 0.25 * swing):
+        raise MeasureError("the bit is between levels where it is read")
+    return np.where(logic > middle, 1.0, -1.0)
+
+
 def estimate(time, phase, bit, y1, y2, start, cycles, a1, g, fs, before=1e-9):
     """Recovered input, resonator term and phase edges of the `cycles` cycles whose first sampling phase ends after `start`."""
     if np.max(phase) - np.min(phase) < 0.5:
@@ -43,14 +55,7 @@ def estimate(time, phase, bit, y1, y2, start, cycles, a1, g, fs, before=1e-9):
     reads = edges - before
     states1 = np.interp(reads, time, y1)
     states2 = np.interp(reads[:-1], time, y2)
-    logic = np.interp(edges[:-1] + period / 4, time, bit)
-    swing = np.max(bit) - np.min(bit)
-    if swing < 0.5:
-        raise MeasureError("the bit never switches")
-    middle = 0.5 * (np.max(bit) + np.min(bit))
-    if np.any(np.abs(logic - middle) < 0.25 * swing):
-        raise MeasureError("the bit is between levels where it is read")
-    decisions = np.where(logic > middle, 1.0, -1.0)
+    decisions = read_bits(time, bit, edges[:-1], period)
     recovered = recover(decisions, states1, a1, fs)
     return recovered, (g / a1) * states2.mean(), edges
 
