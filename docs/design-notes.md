@@ -326,3 +326,23 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    number"). Icarus compares a `case` on a string variable with string labels as bit vectors of
    unequal width (vvp: "%cmp/u operand width mismatch"), so keys fell into the wrong branch. Fix: an `if` chain of string equalities,
    and a test that drops each of the 17 keys in turn and expects the run to fail naming it.
+54. **The model's ota transfer deck took 5.5 minutes at tt** (`benches/model_ota.sp`, first cut:
+   both otas in their p2 loads with the cmfb cells and a servo, 53 `op` + `ac` points; `signoff
+   sim signoff/caelum.toml model --corner tt`). Every dc point failed its direct Newton iteration and
+   went through gmin stepping, about 3 s a point, because the cmfb's floating plates leave only the
+   1e10 ohm floor on their nodes. Fix: at dc the cmfb is capacitors on the outputs, so the deck leaves
+   it out and the servo alone holds the common mode (ota_dc's gain_cmfb_diff_db row compares the
+   servo with the clocked cmfb over +-0.5 V); one dc sweep at the 27 ac levels gives the transfer.
+   A point still costs about 1.3 s whatever the step (0.01 and 0.05 V tried), and the deck now takes
+   66 s at tt, beside model_coef's 5 minutes.
+55. **The settling fit tripped on int1's ringing tail** (`meas/blocks.py`, first cut fitting
+   ln|error| between 10% and 1% of the step, on model_coef at tt): int1's 0.14 V steps overshoot to
+   within 1% at 9 ns, come back out to 4% and settle from there, so the fit window held two points.
+   Fix: tau from the last times that the error leaves 10% and 0.1% of the step,
+   tau = (t_0.1% - t_10%) / ln 100, which holds for an exponential tail and is indifferent to ringing
+   above it; the slope is taken only after the point farthest from the final value, so that the
+   wrong-way kick as p2 opens is not read as slewing. Known-answer tests with a kick and with ringing.
+56. **The comparator deck had no flop inside a command bench** (model bench, comp block: "unknown
+   subckt sky130_fd_sc_hd__dfxtp_1"). A command bench's $SIGNOFF_NETLIST holds the listed cells
+   only, where a deck bench gets the kit's standard cells it uses as well. Fix: `meas/spicerun.py`
+   adds the kit's subcircuit of each sky130_fd_sc_hd cell that a deck names, from the kit's library.
