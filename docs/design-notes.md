@@ -346,3 +346,9 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    subckt sky130_fd_sc_hd__dfxtp_1"). A command bench's $SIGNOFF_NETLIST holds the listed cells
    only, where a deck bench gets the kit's standard cells it uses as well. Fix: `meas/spicerun.py`
    adds the kit's subcircuit of each sky130_fd_sc_hd cell that a deck names, from the kit's library.
+57. **The noise bench's operating point failed at ff -40 C** (crossings ff_cold, ff_cold_lv and
+   ff_cold_phigh of `make crossings`: "Transient op failed", nan on every node at ff 1.7 V -40 C).
+   As in entry 51, the cmfb keeper's nA nodes left the Newton iteration too little to hold on to.
+   Fix in the bench: rshunt 1e9 ohm (1e10 mended ff_cold only). The noise at tt is 10.47 uV either
+   way, and the three crossings give 9.65, 9.65 and 8.71 uV (`signoff sim crossings/crossings.toml
+   noise`, those corners and tt).
