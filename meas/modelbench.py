@@ -154,7 +154,7 @@ def simulate(folder, params, name):
     return bits, y1, y2
 
 
-def report(parameters, sources, extra):
+def report(parameters, tables, sources, extra):
     for name, value in parameters.items():
         print(f"parameter {name} {value:.6g} from {sources.get(name, 'the specification (clock, band)')}")
     for name in ("transfer1", "transfer2"):
@@ -172,6 +172,10 @@ def report(parameters, sources, extra):
     figure("comp_offset_mv", parameters["comp_offset_v"] * 1e3)
     figure("comp_hysteresis_mv", parameters["comp_hysteresis_v"] * 1e3)
     figure("noise_uvrms", parameters["noise_inband_vrms"] * 1e6)
+    for index, table in enumerate(tables, 1):
+        figure(f"sat{index}_low_v", table[0, 0])
+        figure(f"sat{index}_high_v", table[-1, 0])
+        figure(f"gain{index}_db", 20 * np.log10(table[np.argmin(np.abs(table[:, 0])), 1]))
 
 
 def model_bench(folder, params):
@@ -265,7 +269,7 @@ def main(argv=None):
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         jobs = {"dc": "benches/dc.sp"} if args.bench == "agree" else {}
         parameters, tables, sources, extra = characterise(folder / "blocks", float(temp), jobs)
-        report(parameters, sources, extra)
+        report(parameters, tables, sources, extra)
         params = write_parameters(folder, parameters, tables, seed)
         if args.bench == "model":
             model_bench(folder, params)
