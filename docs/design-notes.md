@@ -305,9 +305,19 @@ Each entry names the run that showed it (bench and corner, schematic unless said
      refresh. Reverted.
    - Kept: attempt 2 (MKBD L 4 W 8, tails L 4 W 0.42, pairs L 2 W 2), which mends the start-up at
      its cause and meets every row at the four corners. pm_cm at ff 1.9 V -40 C, 39.1 deg, is a row
-     of its own (pm_cm_ff_cold) and stands in signoff/pending. Not yet tried: degenerating the
-     keeper's pairs (about 2 Mohm in each source would halve the gm for some 30 mV of headroom), or
-     a keeper reference that falls with temperature.
+     of its own (pm_cm_ff_cold) and stands in signoff/pending.
+   - Attempt 6: attempt 2 with the keeper's pairs at L 4 W 0.5 (between attempts 2 and 4 in
+     inversion level; a copy of the project, `signoff sim crossings/crossings.toml loop` at ff_cold,
+     ff_cold_lv and tt, and ota_dc at ss_cold and ss_cold_plow): pm_cm 52.1 deg at ff 1.9 V -40 C
+     (52.1-66.6 over the three), but ota_gain_cmfb -0.86 dB at ss_cold, a sign-off corner, and
+     -1.19 dB at ss_cold_plow (row +-0.5). Not kept.
+   - Analysis: the keeper's zero is its pairs' gm over the 67 fF at cmc, and at -40 C a
+     subthreshold pair's gm rises as kT/q falls. Less gm at the same current costs the pairs'
+     source-gate voltage, which the keeper's tails lose at ss 1.7 V -40 C (attempts 4 and 6, and a
+     source resistor of 1/gm costs the same I R); less current slows the recovery that the keeper
+     drives (attempt 3, late_clock); a larger sense capacitor slows the SC refresh (attempt 5). So
+     with this keeper the row stays unmet at 39.1 deg; a keeper whose current falls with temperature
+     is a new bias circuit, not tried.
 51. **ota_dc's operating point failed again at ff 1.7 V -40 C** (row ota_gain_ff_cold_lowvdd,
    `signoff run signoff/caelum.toml` after entry 50's keeper change: "Transient op failed" at the
    stand-in point vod = -0.10 V only; the same bench converged with the L 20 keeper). The keeper's
