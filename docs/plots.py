@@ -7,6 +7,7 @@ Each plot's title names the run folder it was drawn from. These PNGs are generat
 renew them.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -103,25 +104,24 @@ def spectrum(folder, out):
     plt.close(fig)
 
 
-def sndr_against_level(table, out):
-    """SNDR against input level at each corner, from make model-sweep's values.csv."""
-    rows = [line.split(",") for line in table.read_text().splitlines()[1:]]
+def sndr_against_level(folder, out):
+    """SNDR against input level at each corner, from make model-sweep's run folders."""
     fig, axis = plt.subplots(figsize=(7, 3.8))
-    corners = sorted({row[1] for row in rows})
-    for corner in corners:
+    for run in sorted(path for path in folder.iterdir() if (path / "command.log").is_file()):
         points = []
-        for name, where, value, *_ in rows:
-            if where == corner and name.startswith("model_sweep.sndr_") and name.endswith("dbfs_db"):
-                label = name[len("model_sweep.sndr_") : -len("dbfs_db")]
-                points.append((-float(label[1:]) if label.startswith("m") else 0.0, float(value)))
+        for line in (run / "command.log").read_text().splitlines():
+            found = re.match(r"^sndr_(m?)(\d+)dbfs_db = (\S+)$", line.strip())
+            if found:
+                sign = -1.0 if found.group(1) else 1.0
+                points.append((sign * float(found.group(2)), float(found.group(3))))
         points.sort()
         if points:
-            axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
-    axis.set_xlabel("input level, dBFS")
+            axis.plot(*zip(*points), marker="o", markersize=3, label=run.name)
+    axis.set_xlabel("input level, dBFS (8.09 kHz)")
     axis.set_ylabel("SNDR, dB")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    axis.set_title(f"model, parameters from each corner's block runs ({table.relative_to(ROOT)})", fontsize=8)
+    axis.set_title(f"model, parameters from each corner's block runs ({folder.relative_to(ROOT)})", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
     plt.close(fig)
@@ -141,8 +141,8 @@ def main():
     for job, folder, out in jobs:
         job(folder, out)
         print(f"wrote {out.relative_to(ROOT)}")
-    sweep = ROOT / "build/model_sweep/spec/values.csv"
-    if sweep.is_file():
+    sweep = ROOT / "build/model_sweep/spec/model_sweep"
+    if sweep.is_dir():
         sndr_against_level(sweep, ROOT / "docs/sndr_level.png")
         print("wrote docs/sndr_level.png")
     else:

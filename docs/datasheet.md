@@ -2,10 +2,10 @@
 
 caelum-shunt converts a differential shunt voltage of up to +-300 mV around 0.9 V into a single-bit
 stream at 10 MHz. It is a second-order, fully differential switched-capacitor delta-sigma modulator
-with a resonator that places the two noise-transfer zeros near 39 kHz. The sinc3/64 decimator, which
-gives 16-bit words at 156.25 kHz, is not built yet, so its droop is not given here; nor are the SNDR,
-the stability to -3 dBFS and the model's agreement, which are judged on the behavioural model (not
-built yet; `signoff/pending`).
+with a resonator that places the two noise-transfer zeros near 39 kHz. The sinc3/64 decimator
+caelum_sinc3 gives signed 16-bit words at 156.25 kHz. The SNDR, the stability to -3 dBFS and the
+agreement with the transistors are judged on a real-number model of the loop, whose parameters come
+from block runs on transistors at each corner.
 
 Where each figure comes from:
 
@@ -91,6 +91,126 @@ loop's quantisation noise).
 
 OTA input offset (core_dc, int1_core alone, 30 mismatch samples at tt, extracted): 3 sigma
 1.60 mV (row 2.4 mV), samples -1.29 to 0.87 mV.
+
+## Loop model (sign-off, model and agree)
+
+Figures in this section, in the reference and input currents and in the decimator section are from
+`.ci/run` on a clean clone (2026-12-23, 22:45-23:41 UTC, commit 9cd4496; run folders under
+`build/signoff/caelum/spec/model`, `agree`, `dc`, `decim` and `flow`), except the OTA gain and
+saturation rows, which are read from the same run's transfer tables (`transfer1.tbl`,
+`transfer2.tbl` in each model folder), and the SNDR sweeps (`make model-sweep`, below).
+
+The model (`model/caelum_model.sv`, real numbers in Icarus) runs the loop's difference equations one
+clock at a time: y1 += a1 (u - d FS) - g y2 and y2 += a2 (y1 - d FS), with d the comparator's
+decision on y2. Each integrator leaks by its coefficients over the OTA's DC gain at its present
+output, settles each step by slewing and then exponentially within the integrating phase, and clips
+only at the OTA's measured saturation. The comparator has its offset and hysteresis, and the input
+carries seeded white noise whose in-band rms is the noise bench's estimate at that corner. Every
+parameter comes from block runs on transistors at the same corner, made by the model bench through
+the sign-off's header and netlist (int1_core and the OTA extracted, the other cells schematic):
+
+| parameter | tt | ss_cold | ss_hot | ff_hot | block run |
+|---|---|---|---|---|---|
+| a1 | 0.39986 | 0.39990 | 0.39985 | 0.39981 | model_coef: regression of int1's change of state |
+| g (+ is the designed -g y2) | 2.521e-03 | 2.618e-03 | 2.618e-03 | 2.427e-03 | model_coef, y2 driven +-0.3 V |
+| a2 | 0.24995 | 0.25005 | 0.25005 | 0.24991 | model_coef |
+| full scale, int1's DAC over a1 (mV) | 299.86 | 299.84 | 299.89 | 299.86 | model_coef |
+| OTA gain at 0 V, int1 / int2 (dB) | 90.5 / 91.7 | 87.6 / 90.2 | 87.9 / 89.2 | 86.2 / 85.8 | model_ota, dc fixture and ac |
+| saturation of y1, low / high (V) | -1.263 / 1.263 | -1.253 / 1.253 | -1.173 / 1.173 | -1.230 / 1.230 | model_ota, target +-1.3 V |
+| saturation of y2, low / high (V) | -1.294 / 1.294 | -1.283 / 1.283 | -1.233 / 1.233 | -1.278 / 1.278 | model_ota |
+| int1 time constant (ns) / slew (V/us) | 3.14 / 69 | 3.28 / 56 | 2.57 / 57 | 2.79 / 79 | settle, 0.4 V step |
+| int2 time constant (ns) / slew (V/us) | 4.34 / 17 | 4.04 / 17 | 5.20 / 13 | 4.93 / 15 | model_coef, steps up to 0.1 V |
+| integrating time (ns) | 47.5 | 46.5 | 46.9 | 47.7 | settle |
+| comparator offset / hysteresis (mV) | 0.046 / 0.183 | 0.052 / 0.184 | 0.051 / 0.184 | 0.045 / 0.183 | comp, no mismatch |
+| input noise in band (uV rms, estimate) | 10.46 | 8.73 | 11.66 | 12.88 | noise |
+
+The int2 slew is the largest slope seen in steps of up to 0.1 V, a lower bound of the true slew rate,
+so the model slews int2 no faster than the circuit. The saturation is the least and largest output of
+the dc sweep, where the OTA's gain has fallen to 22-120 (int2's at +-1.29 V is still 120 at tt at the
+sweep's end, so its clip is the sweep's reach; y2 stays inside +-0.15 V at -3 dBFS). The OTA transfer is taken with a servo on the
+cm control in place of the clocked cmfb (at dc the cmfb is only capacitors on the outputs); the
+ota_dc bench compares the two over +-0.5 V.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit | least margin |
+|---|---|---|---|---|---|---|
+| SNDR at -6 dBFS, 8.09 kHz (bin 53 of 2^16), to 78.125 kHz (dB) | 72.28 | 73.03 | 72.19 | 72.18 | >= 70 (76 stretch) | 2.18 |
+| largest integrator state at -3 dBFS (V) | 0.372 | 0.373 | 0.373 | 0.374 | <= 0.5 | 0.126 |
+| of which y2 (V) | 0.144 | 0.143 | 0.143 | 0.146 | | |
+| model against transistors, +-150 mV recovered (% FS) | 0.026 | 0.049 | 0.021 | 0.019 | <= 1 | 0.951 |
+| FoM = SNDR + 10 log10(78.125 kHz / power) (dB), power from the dc run | 145.4 | | | | | |
+
+The SNDR is taken over 2^16 points after 2048 settling cycles, with a Hann window, the tone's bin
++-3 as signal and bins 0-2 left out. The agreement runs the dc deck on transistors and the model on
+the same inputs (16 warm-up and 128 held cycles at +150 mV, then at -150 mV), and recovers both by
+the specification's definition:
+
+| recovered (mV) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| +150 mV, transistors / model | 149.814 / 149.865 | 149.720 / 149.867 | 149.781 / 149.844 | 149.823 / 149.880 |
+| -150 mV, transistors / model | -149.789 / -149.867 | -149.752 / -149.869 | -149.790 / -149.811 | -149.846 / -149.882 |
+
+The model's spectrum at -6 dBFS, tt:
+
+![spectrum at -6 dBFS, tt](spectrum_tt.png)
+
+### SNDR against level and frequency, and overload (make model-sweep)
+
+`make model-sweep` (2026-12-23, 23:43-23:54 UTC, commit 739ce1c; `build/model_sweep/spec/model_sweep/CORNER`)
+runs the model bench's block runs at each corner and then the model on longer sets of records, each
+2^16 points after 2048 settling cycles. These are model figures on parameters from extracted block
+runs. The same tone at -6 dBFS gives 71.53 dB at tt here against 72.28 dB in the sign-off run: the
+noise estimate moved by 0.05% (the noise bench's floor conductance, design note 57), and with it the
+loop's whole trajectory, so one record's SNDR carries about +-0.5 dB of its own.
+
+| level (dBFS) | -60 | -50 | -40 | -30 | -20 | -12 | -9 | -6 | -4 | -3 | -2 | -1 | 0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| SNDR, tt (dB) | 21.6 | 29.9 | 39.2 | 49.3 | 59.3 | 66.5 | 69.7 | 71.5 | 74.2 | 74.6 | 72.6 | 68.9 | 44.8 |
+| SNDR, ss_cold (dB) | 21.0 | 29.5 | 38.7 | 48.6 | 59.6 | 66.0 | 69.2 | 72.5 | 74.0 | 74.1 | 72.9 | 68.6 | 44.9 |
+| SNDR, ss_hot (dB) | 22.0 | 29.6 | 38.9 | 49.4 | 59.2 | 66.7 | 69.9 | 71.9 | 73.9 | 73.8 | 72.8 | 68.5 | 45.4 |
+| SNDR, ff_hot (dB) | 20.7 | 28.6 | 39.4 | 49.2 | 57.1 | 66.5 | 68.8 | 72.6 | 73.1 | 74.0 | 73.2 | 69.2 | 44.4 |
+| largest state, tt (V) | 0.168 | 0.179 | 0.181 | 0.186 | 0.208 | 0.253 | 0.285 | 0.317 | 0.356 | 0.374 | 0.396 | 0.413 | 1.294 |
+
+![SNDR against level](sndr_level.png)
+
+SNDR at -6 dBFS against the tone's frequency (odd bins of 2^16 points, the last one's +-3 bins
+inside the band):
+
+| tone (kHz) | 1.98 | 8.09 | 16.33 | 24.87 | 33.11 | 41.35 | 50.51 | 58.44 | 66.07 | 74.31 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SNDR, tt (dB) | 72.5 | 71.5 | 72.2 | 70.9 | 72.3 | 72.2 | 72.7 | 73.1 | 72.3 | 73.3 |
+| SNDR, ss_cold (dB) | 72.6 | 72.5 | 72.6 | 72.1 | 72.5 | 73.0 | 73.8 | 73.1 | 72.7 | 72.9 |
+| SNDR, ss_hot (dB) | 72.1 | 71.9 | 71.4 | 71.4 | 72.6 | 72.0 | 72.3 | 72.6 | 72.9 | 72.3 |
+| SNDR, ff_hot (dB) | 71.8 | 72.6 | 71.6 | 71.7 | 72.5 | 71.8 | 72.5 | 72.0 | 72.6 | 71.5 |
+
+Overload: 4096 cycles of a 0 dBFS tone or of a 1.2 FS DC input between two -6 dBFS records. The
+states clip at the OTA's saturation during the overload; the 0 dBFS tone leaves both states inside
++-0.5 V at the cycle it ends.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0 dBFS tone: largest state during it (V) | 1.294 | 1.283 | 1.233 | 1.278 |
+| 0 dBFS tone: cycles after it until both states stay inside +-0.5 V | 0 | 0 | 0 | 0 |
+| 0 dBFS tone: SNDR of the -6 dBFS record after it (dB) | 72.7 | 71.9 | 71.7 | 70.9 |
+| 1.2 FS DC: largest state (V) | 1.294 | 1.283 | 1.233 | 1.278 |
+| 1.2 FS DC: cycles after it until both states stay inside +-0.5 V | 33 | 35 | 32 | 34 |
+| 1.2 FS DC: SNDR of the -6 dBFS record after it (dB) | 71.5 | 73.4 | 71.5 | 72.0 |
+
+
+## Reference and input currents (sign-off, dc)
+
+Average currents over the +150 mV segment's 128 held cycles of the dc run (positive out of the
+source into the pin), for sizing the reference buffers and the shunt's filter:
+
+| current (uA) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| vrefp | 9.15 | 9.49 | 9.25 | 8.84 |
+| vrefn | -9.11 | -9.29 | -9.31 | -8.98 |
+| inp | 0.007 | -0.069 | 0.051 | 0.095 |
+| inn | -0.051 | -0.122 | 0.014 | 0.066 |
+
+The references' currents are mostly the DAC's charge, Cs1 (2 x 4 pF) and Cs2 switched between the
+references each cycle. The input pins draw only tens of nA on average, while the sampling
+capacitors' charge flows in pulses at 10 MHz through the source's 100 ohm.
 
 ## Start-up and recovery (sign-off, startup)
 
@@ -185,7 +305,7 @@ The dc run at ff_cold_phigh ended after its operating point with no transient an
 | pm_boost (deg) | >= 45 | 59.3 | 57.8 | 57.8 | 59.2 | 59.6 | 58.4 | 57.7 | 59.1 | 12.7 |
 | pm_cm (deg) | >= 45 | 54.5 | 39.1 | 41.7 | 58.9 | 62.1 | 66.7 | 47.9 | 61.4 | -5.9 |
 | settling (ns) | <= 35 | 26.1 | 24.6 | 25.5 | 30.2 | 27.7 | 28.1 | 27.7 | 25.9 | 4.8 |
-| noise (uV, estimate) | <= 15 | 12.89 | no figure | no figure | 8.72 | 9.68 | 12.92 | no figure | 11.62 | 2.08 |
+| noise (uV, estimate) | <= 15 | 12.88 | 9.65 | 9.65 | 8.73 | 9.68 | 12.92 | 8.71 | 11.63 | 2.08 |
 | start-up (us) | <= 5 | 2.10 | 2.35 | 2.45 | 3.45 | 3.60 | 2.65 | 2.40 | 1.85 | 1.40 |
 | late clock (us) | <= 1.6 | 1.05 | 1.05 | 1.10 | 1.40 | 1.35 | 1.15 | 1.20 | 1.10 | 0.20 |
 | late bias (us) | <= 5 | 2.80 | 2.90 | 2.95 | 4.00 | 4.15 | 3.15 | 2.90 | 2.45 | 0.85 |
@@ -200,7 +320,7 @@ The dc run at ff_cold_phigh ended after its operating point with no transient an
 | plate CM step (mV) | <= 30 | 3.3 | 8.1 | 2.5 | 18.8 | 6.4 | 2.2 | 8.0 | 3.9 | 11.2 |
 | bias restart (%) | <= 1 | 0.0044 | 0.0004 | 0.0004 | 0.0003 | 0.0002 | 0.0041 | 0.0003 | 0.0053 | 0.9947 |
 | cm_error (mV) | +-5 | 1.41 | -1.56 | -1.11 | -2.18 | not run | 1.68 | -1.49 | 1.82 | 2.82 |
-| comparator decision, 1 mV (ns) |  | not run | not run | not run | not run | not run | not run | not run | not run |  |
+| comparator decision, 1 mV (ns) |  | 0.61 | 0.39 | 0.53 | 0.53 | 0.72 | 0.77 | 0.38 | 0.48 |  |
 
 What the crossings found, and where each case stands:
 
@@ -238,6 +358,69 @@ row, and the 1 % FS of the dc rows is shown for scale only.
 | 187.3 | -4.1 | +187.095 / -187.041, 0.086 | not run | not run |
 | 212.1 | -3.0 | +211.818 / -211.766, 0.111 | not run | not run |
 
+## Decimator (sign-off, decim and flow)
+
+caelum_sinc3 turns the bit stream into a signed 16-bit code at 156.25 kHz, with valid high for one
+clock when a new code is registered. Three 20-bit integrators run at the bit rate and three combs at
+the word rate. The code is the sum shifted right by 3 and saturated, so +150 mV (bit density 3/4)
+reads 16384 and all ones saturates to 32767. The figures below come from the decim bench
+(`python3 -m meas.decim`: the RTL in Icarus, fed by the model at its nominal parameters, checked word
+for word against a golden sinc3 written apart in Python, and its impulse run over all 64 phases).
+
+| pin | direction | description |
+|---|---|---|
+| clk | in | the modulator's 10 MHz clock |
+| rst_n | in | asynchronous reset, low active |
+| bit_in | in | the modulator's bit (1 = +FS) |
+| code[15:0] | out | two's complement, +-32767 full scale |
+| valid | out | high for one clock with each new code, every 64 clocks |
+
+| parameter | value | unit |
+|---|---|---|
+| droop at 78.125 kHz (RTL impulse run; formula -11.76) | -11.765 | dB |
+| group delay, bit sampled to code registered | 97.5 | clocks |
+| first code after reset release | 64 | clocks |
+| first code with a full window | the 4th (clock 256) | |
+| output bits unknown after reset (reset test) | 0 | |
+| failed checks of the self-checking bench | 0 | |
+
+Frequency response of the filter (the golden model's; the RTL's impulse run agrees within 0.004 dB
+to 146 kHz):
+
+| f (kHz) | 0 | 9.766 | 19.531 | 29.297 | 39.062 | 48.828 | 58.594 | 68.359 | 78.125 | 97.656 | 117.188 | 136.719 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain (dB) | 0.000 | -0.168 | -0.673 | -1.524 | -2.736 | -4.328 | -6.332 | -8.791 | -11.765 | -19.641 | -31.358 | -51.371 |
+
+![sinc3 response](sinc3_response.png)
+
+Mean code over 64 words, the model at its nominal parameters (decim):
+
+| input (mV) | +250 | +150 | +75 | 0 | -75 | -150 | -250 |
+|---|---|---|---|---|---|---|---|
+| code | 27248.3 | 16362.3 | 8181.9 | -0.5 | -8182.6 | -16362.6 | -27248.3 |
+| ideal | 27306.7 | 16384 | 8192 | 0 | -8192 | -16384 | -27306.7 |
+
+The codes sit about 0.07% of full scale low, which is the modulator's resonator term (g / a1) mean(y2)
+carried by the bit stream, not an error of the decimator.
+
+The decimator is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (`python3 -m
+flow.run`, the flow bench), with timing repaired and reported at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty corners and a 5% derate on cell and net delays, against the 100 ns clock.
+On the routed layout with its extracted parasitics:
+
+| figure | value | limit |
+|---|---|---|
+| worst setup slack, slow and fast (ns) | 78.992 | >= 0 |
+| worst hold slack, slow and fast (ns) | 0.155 | >= 0 |
+| routing DRC, antenna and unrouted nets | 0 | 0 |
+
+Setup is worst at the slow corner (78.992 ns; fast 86.652 ns) and hold
+at the fast corner (0.155 ns; slow 0.715 ns). The block holds 1177 standard cells
+(143 flip-flops, tap cells included, fill left out) with 10326 um^2 of cell area in a
+22640 um^2 core.
+
+![caelum_sinc3 routed](sinc3_layout.png)
+
 ## Layout
 
 int1_core, its OTA with Cs1 (8 units a side), Cf1 (20 a side) and Cg in a 9 x 10 common-centroid
@@ -263,6 +446,8 @@ Loop gains of both integrators in both phases (sign-off, loop at tt):
 Input-referred OTA noise density of the first integrator (sign-off, noise at tt):
 
 ![noise at tt](noise_tt.png)
+
+The model's spectrum at -6 dBFS and its SNDR against input level are in the loop model section.
 
 The plots are written by `python3 docs/plots.py` from the sign-off run's folders, and the layout plot
 by `make layout-plot`.
