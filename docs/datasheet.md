@@ -292,9 +292,13 @@ and hot at low supply (ff_hot_lv: ff, 1.7 V, 125 C), fast and cold (ff_cold: ff,
 ff_cold_lv: ff, 1.7 V, -40 C), slow and cold at high supply (ss_cold_hv: ss, 1.9 V, -40 C), and
 passives against transistors (ss_cold_plow and ss_hot_plow: ss at 1.7 V with resistors and
 capacitors low; ff_cold_phigh and ff_hot_phigh: ff at 1.9 V with them high). Run of
-2026-12-23, 19:00-20:24 UTC, stopped before its last cmfb run (ss_cold_plow), the comparator runs and the rows' own low-supply variants, for CI time (`build/crossings/spec/`, int1_core and its OTA extracted, every other cell schematic),
-on this design. The limits are the rows' own; "no figure" means the bench ran and gave none, "not run" that the run was stopped before it.
-The dc run at ff_cold_phigh ended after its operating point with no transient and no error in its log; its cause is not found yet.
+2026-12-23, 19:00-20:24 UTC (`build/crossings/spec/`, int1_core and its OTA extracted, every other
+cell schematic), on this design. It was stopped before its last cmfb run (ss_cold_plow), the
+comparator runs and the rows' own variants at the crossings (which repeat other crossings). The
+noise and comparator rows, and the dc run at ff_cold_phigh, are from later runs of those benches
+alone on the same circuits (2026-12-23 23:43 to 00:20 UTC, commit 739ce1c, the noise bench with the
+floor conductance of design note 57), as is the cmfb run at ss_cold_plow. The limits are the rows'
+own; "no figure" means the bench ran and gave none.
 
 | figure | limit | ff_hot_lv | ff_cold | ff_cold_lv | ss_cold_hv | ss_cold_plow | ss_hot_plow | ff_cold_phigh | ff_hot_phigh | least margin |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -309,8 +313,8 @@ The dc run at ff_cold_phigh ended after its operating point with no transient an
 | start-up (us) | <= 5 | 2.10 | 2.35 | 2.45 | 3.45 | 3.60 | 2.65 | 2.40 | 1.85 | 1.40 |
 | late clock (us) | <= 1.6 | 1.05 | 1.05 | 1.10 | 1.40 | 1.35 | 1.15 | 1.20 | 1.10 | 0.20 |
 | late bias (us) | <= 5 | 2.80 | 2.90 | 2.95 | 4.00 | 4.15 | 3.15 | 2.90 | 2.45 | 0.85 |
-| dc error (% FS) | <= 1 | 0.057 | 0.059 | 0.056 | 0.091 | 0.076 | 0.060 | no figure | 0.102 | 0.898 |
-| supply power (mW) |  | 3.70 | 4.05 | 3.49 | 4.00 | 3.43 | 3.63 | no figure | 4.23 |  |
+| dc error (% FS) | <= 1 | 0.057 | 0.059 | 0.056 | 0.091 | 0.076 | 0.060 | 0.063 | 0.102 | 0.898 |
+| supply power (mW) |  | 3.70 | 4.05 | 3.49 | 4.00 | 3.43 | 3.63 | 4.04 | 4.23 |  |
 | least non-overlap (ns) | >= 1 | 1.53 | 1.53 | 1.66 | 2.07 | 2.04 | 1.74 | 1.89 | 1.87 | 0.53 |
 | largest non-overlap (ns) | <= 3 | 1.76 | 1.66 | 1.81 | 2.21 | 2.22 | 1.99 | 2.02 | 2.04 | 0.78 |
 | delay margin (ns) | >= 0 | 0.86 | 1.06 | 1.00 | 1.49 | 1.25 | 0.96 | 1.42 | 1.34 | 0.86 |
@@ -319,7 +323,7 @@ The dc run at ff_cold_phigh ended after its operating point with no transient an
 | Ron OTA side (ohm) | <= 500 | 219 | 124 | 214 | 194 | 401 | 306 | 124 | 162 | 99 |
 | plate CM step (mV) | <= 30 | 3.3 | 8.1 | 2.5 | 18.8 | 6.4 | 2.2 | 8.0 | 3.9 | 11.2 |
 | bias restart (%) | <= 1 | 0.0044 | 0.0004 | 0.0004 | 0.0003 | 0.0002 | 0.0041 | 0.0003 | 0.0053 | 0.9947 |
-| cm_error (mV) | +-5 | 1.41 | -1.56 | -1.11 | -2.18 | not run | 1.68 | -1.49 | 1.82 | 2.82 |
+| cm_error (mV) | +-5 | 1.41 | -1.56 | -1.11 | -2.18 | no figure | 1.68 | -1.49 | 1.82 | 2.82 |
 | comparator decision, 1 mV (ns) |  | 0.61 | 0.39 | 0.53 | 0.53 | 0.72 | 0.77 | 0.38 | 0.48 |  |
 
 What the crossings found, and where each case stands:
@@ -328,9 +332,16 @@ What the crossings found, and where each case stands:
   41.7 deg (row 45): int1's common-mode loop in p2, where the CMFB
   keeper's zero sits near the loop's crossover at cold (design note 50). Kept as the row
   pm_cm_ff_cold (ff_hot at -40 C) and listed in `signoff/pending`, with the ff 1.7 V case.
-- noise at ff_cold, ff_cold_lv and ff_cold_phigh: the noise bench's operating point fails
-  ("Transient op failed"), so it gives no figure there; listed in `signoff/pending`. At the other
-  five crossings the estimate is at most 12.92 uV (ss_hot_plow).
+- noise at ff_cold, ff_cold_lv and ff_cold_phigh: the noise bench's operating point failed
+  ("Transient op failed") in the first run; with the bench's floor conductance at 1 Gohm (design
+  note 57) they give 9.65, 9.65 and 8.71 uV, and the eight crossings at most 12.92 uV (ss_hot_plow).
+- cmfb at ss_cold_plow (ss, 1.7 V, -40 C, resistors and capacitors low): the bench's operating point
+  does not converge. Its transient fallback ran 24 minutes without ending; with a floor conductance
+  of 1 Gohm it fails at once ("Transient op failed"), and that conductance moved tt's cm_error from
+  -1.25 to -2.34 mV, so it was not kept. No figure; listed in `signoff/pending`. ss_cold (ss, 1.7 V,
+  -40 C, resistors and capacitors high) gives -3.01 mV in the sign-off.
+- dc at ff_cold_phigh: the first run ended after its operating point with no transient and no error
+  in its log; run again alone, it gives 0.063 % FS and 4.04 mW.
 - ota_dc at ff_cold_lv: in this run (before design note 51's bench change) one stand-in operating
   point failed; after the change, `signoff sim signoff/caelum.toml ota_dc` at ff_hot with 1.7 V and
   -40 C (the same corner) gives 90.0 dB with the
@@ -344,19 +355,20 @@ What the crossings found, and where each case stands:
 ## DC transfer (make dc-sweep)
 
 `make dc-sweep` runs the dc deck (start-up, then each level held for 16 warm-up and 128 counted
-cycles at + and then at -) at six levels up to -3 dBFS, at tt, ss_hot and ff_hot: run of 2026-12-23, 19:46-20:24 UTC, stopped after the eight levels shown, for CI time
-(`build/dc_sweep/spec/`, int1_core extracted). The error is the specification's (bit count
+cycles at + and then at -) at six levels up to -3 dBFS, at tt, ss_hot and ff_hot: run of 2026-12-23, 23:59-00:22 UTC, commit
+739ce1c, all 18 runs (`build/dc_sweep/spec/`, int1_core extracted). The worst error is 0.111 % FS
+(tt, 212 mV); it follows the resonator's DC term, which the deck prints apart (resonator_pct, -0.115 % FS at tt, 212 mV). The error is the specification's (bit count
 corrected by the first integrator's change of state), the worse of the two signs; it is not a CI
 row, and the 1 % FS of the dc rows is shown for scale only.
 
 | held input (mV) | dBFS | tt: recovered +/- (mV), error (% FS) | ss_hot: recovered +/- (mV), error (% FS) | ff_hot: recovered +/- (mV), error (% FS) |
 |---|---|---|---|---|
-| 7.1 | -32.5 | +7.089 / -7.063, 0.012 | +7.112 / -7.102, 0.004 | not run |
-| 23.3 | -22.2 | +23.247 / -23.242, 0.019 | +23.274 / -23.265, 0.012 | not run |
-| 61.9 | -13.7 | +61.813 / -61.831, 0.029 | not run | not run |
-| 123.7 | -7.7 | +123.566 / -123.572, 0.045 | not run | not run |
-| 187.3 | -4.1 | +187.095 / -187.041, 0.086 | not run | not run |
-| 212.1 | -3.0 | +211.818 / -211.766, 0.111 | not run | not run |
+| 7.1 | -32.5 | +7.089 / -7.063, 0.012 | +7.112 / -7.102, 0.004 | +7.075 / -7.082, 0.008 |
+| 23.3 | -22.2 | +23.247 / -23.242, 0.019 | +23.274 / -23.265, 0.012 | +23.282 / -23.288, 0.006 |
+| 61.9 | -13.7 | +61.813 / -61.831, 0.029 | +61.825 / -61.806, 0.031 | +61.824 / -61.838, 0.025 |
+| 123.7 | -7.7 | +123.566 / -123.572, 0.045 | +123.549 / -123.547, 0.051 | +123.566 / -123.573, 0.045 |
+| 187.3 | -4.1 | +187.095 / -187.041, 0.086 | +187.019 / -187.004, 0.099 | +187.058 / -187.049, 0.084 |
+| 212.1 | -3.0 | +211.818 / -211.766, 0.111 | +211.775 / -211.803, 0.108 | +211.821 / -211.816, 0.095 |
 
 ## Decimator (sign-off, decim and flow)
 

@@ -362,3 +362,10 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    Fix in the bench: rshunt 1e9 ohm (1e10 mended ff_cold only). The noise at tt is 10.47 uV either
    way, and the three crossings give 9.65, 9.65 and 8.71 uV (`signoff sim crossings/crossings.toml
    noise`, those corners and tt).
+58. **The cmfb bench's operating point does not converge at ss 1.7 V -40 C with the passives low**
+   (crossing ss_cold_plow, `signoff sim crossings/crossings.toml cmfb`): gmin and source stepping
+   fail, and ngspice's transient fallback ran 24 minutes without ending. A floor conductance of
+   1 Gohm, as in the noise bench (entry 57), makes it fail at once instead, and moves tt's cm_error
+   from -1.25 to -2.34 mV (the keeper's nA nodes load on it), so it was not kept. Not mended: the
+   cmfb row has no figure at that crossing. The modulator itself starts there from its supply ramp
+   (start-up 3.60 us, late clock 1.35 us in the crossings table).
