@@ -78,12 +78,7 @@ def characterise(folder, temp, jobs=None):
     rise, fall = max(settle.pulses(time, p2), key=lambda pulse: pulse[1] - pulse[0])
     slew1, tau1, _ = blocks.step_dynamics(time, y1, rise, fall)
 
-    noise_in = read(folder / "noise" / "noise_in.dat")
-    closed = read(folder / "noise" / "noise_cl.dat")
-    freq, density = noise_in.values()
-    names = list(closed)
-    cs = log_value(logs["noise"], "cs1_pf") * 1e-12
-    ktc, in_band, folded, _ = noise.budget(freq, density, (closed[names[0]].real, closed[names[1]]), cs, temp)
+    ktc, in_band, folded, _ = noise.run_budget(folder / "noise", temp)
 
     parameters = {
         "fs_hz": CLOCK,

@@ -82,6 +82,21 @@ def budget(freq, density, closed_loop, cs, temp_c):
     return ktc, in_band, folded, f_cl
 
 
+def run_budget(folder, temp_c):
+    """budget() of a noise run's folder: its noise_in.dat, noise_cl.dat and the cs1_pf of its run.log."""
+    folder = Path(folder)
+    noise = read(folder / "noise_in.dat")
+    transfer = read(folder / "noise_cl.dat")
+    if len(noise) != 2 or any(np.iscomplexobj(value) for value in noise.values()):
+        raise MeasureError("noise_in.dat wants a frequency column and one real density")
+    freq, density = noise.values()
+    names = list(transfer)
+    if len(names) != 2 or not np.iscomplexobj(transfer[names[1]]):
+        raise MeasureError("noise_cl.dat wants a frequency column and one complex transfer")
+    cs = log_value((folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else "", "cs1_pf") * 1e-12
+    return budget(freq, density, (transfer[names[0]].real, transfer[names[1]]), cs, float(temp_c))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
@@ -92,16 +107,7 @@ def main(argv=None):
         temp = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
         if temp is None:
             raise MeasureError("no temperature: pass --temp or run under signoff")
-        noise = read(folder / "noise_in.dat")
-        transfer = read(folder / "noise_cl.dat")
-        if len(noise) != 2 or any(np.iscomplexobj(value) for value in noise.values()):
-            raise MeasureError("noise_in.dat wants a frequency column and one real density")
-        freq, density = noise.values()
-        names = list(transfer)
-        if len(names) != 2 or not np.iscomplexobj(transfer[names[1]]):
-            raise MeasureError("noise_cl.dat wants a frequency column and one complex transfer")
-        cs = log_value((folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else "", "cs1_pf") * 1e-12
-        ktc, in_band, folded, f_cl = budget(freq, density, (transfer[names[0]].real, transfer[names[1]]), cs, float(temp))
+        ktc, in_band, folded, f_cl = run_budget(folder, temp)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
