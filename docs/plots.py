@@ -87,8 +87,7 @@ def noise(folder, out):
 def spectrum(folder, out):
     bits, _, _ = sndr.read_record(folder / "tone6.out")
     record = bits[sndr.SKIP : sndr.SKIP + sndr.POINTS]
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(record)) / len(record))
-    power = np.abs(np.fft.rfft(record * window)) ** 2
+    power = sndr.power_spectrum(record)
     full_scale = (len(record) * 0.5 / 2) ** 2
     freq = np.arange(len(power)) * sndr.FS_HZ / len(record)
     fig, axis = plt.subplots(figsize=(7, 3.8))

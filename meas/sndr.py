@@ -57,6 +57,13 @@ def read_record(path):
     return bits, states[:, 0], states[:, 1]
 
 
+def power_spectrum(samples):
+    """|FFT|^2 of the samples under a periodic Hann window, bins 0 to N/2."""
+    samples = np.asarray(samples, dtype=float)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(samples)) / len(samples))
+    return np.abs(np.fft.rfft(samples * window)) ** 2
+
+
 def sndr(bits, fs=FS_HZ, band=BAND_HZ, tone_bin=None):
     """SNDR in dB of a record of +-1 bits (or any samples) with a tone on odd bin `tone_bin`."""
     samples = np.asarray(bits, dtype=float)
@@ -70,8 +77,7 @@ def sndr(bits, fs=FS_HZ, band=BAND_HZ, tone_bin=None):
     if not np.all(np.isfinite(samples)):
         raise MeasureError("record holds nan or inf")
 
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
-    power = np.abs(np.fft.rfft(samples * window)) ** 2
+    power = power_spectrum(samples)
     inband = power[DC_BINS : edge + 1]
     peak = DC_BINS + int(np.argmax(inband))
     if abs(peak - tone_bin) > SIGNAL_BINS:
