@@ -62,37 +62,36 @@ only) is what every modulator bench simulates, in both integrators for the OTA.
 | supply power | <= 4.5 mW at tt | 3.83 | 3.42 | 3.62 | 4.25 | dc, extracted |
 | same, 5 mismatch samples at tt | <= 1 % FS | 0.229-0.554 | | | | dc, extracted |
 | comparator offset, sigma of 20 samples | reported | 2.19 mV | | | | comp, schematic |
-| SNDR at -6 dBFS over 78.125 kHz | >= 70 dB | 72.28 | 73.03 | 72.19 | 72.18 | model, parameters from extracted block runs |
-| largest integrator state at -3 dBFS | <= 0.5 V | 0.372 | 0.373 | 0.373 | 0.374 | model |
+| SNDR at -6 dBFS over 78.125 kHz | >= 70 dB | 71.53 | 72.49 | 71.92 | 72.56 | model, parameters from extracted block runs |
+| largest integrator state at -3 dBFS | <= 0.5 V | 0.374 | 0.373 | 0.373 | 0.380 | model |
 | model against transistors, +-150 mV recovered | <= 1 % FS | 0.026 | 0.049 | 0.021 | 0.019 | agree: model and dc, extracted |
 | decimator bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | decim, RTL in Icarus |
 | decimator setup, hold slack (slow and fast, 5% derate) | >= 0 ns | 78.99, 0.155 | | | | flow, routed sky130hd |
 | decimator routing, antenna and unrouted violations | 0 | 0 | | | | flow |
 | CM loops at ff 1.9 V -40 C (pm_cm_ff_cold, pending) | >= 45 deg | | | | 39.1 | loop, extracted: not met |
 
-The transistor rows are from `signoff run signoff/caelum.toml` (run of 2026-12-23, 18:39-19:22 UTC; the ota_dc rows moved by at most 0.04 dB with the bench's later floor-conductance change, design notes entry 51); the model, agree, decim and flow rows, and pm_cm_ff_cold, from the same command inside `.ci/run` on a clean clone (2026-12-23, 22:45-23:41 UTC, commit 9cd4496), whose transistor rows gave the same worst and extreme figures (its table, compared row by row). Run folders are under
+The transistor rows are from `signoff run signoff/caelum.toml` (run of 2026-12-23, 18:39-19:22 UTC; the ota_dc rows moved by at most 0.04 dB with the bench's later floor-conductance change, design notes entry 51); the model, agree, decim and flow rows, and pm_cm_ff_cold, from the same command inside `.ci/run` on a clean clone (2026-12-24, 00:30-01:17 UTC, commit c0660db); an earlier `.ci/run` (2026-12-23, 22:45-23:41 UTC, commit 9cd4496) gave the same worst and extreme transistor figures (its table, compared row by row). Run folders are under
 `build/signoff/caelum/spec/BENCH/CORNER`, at its four corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
 ss_hot (1.7 V, 125 C) and ff_hot (1.9 V, 125 C), with the resistors and capacitors high at ss and low at
 ff. "Extracted" rows simulate int1_core and the OTA from the drawn layout, extracted by Magic
 (capacitance only); the other cells (clkgen, switches, cmfb, comparator, biasgen, int2's capacitors)
 are their schematics with junction areas and estimated wire loads. The model rows come from the
 real-number model, whose parameters the model bench measures on those netlists at the same corner.
-The SNDR tone is 8.09 kHz (bin 53 of 2^16 points). FoM = SNDR + 10 log10(78.125 kHz / 3.83 mW) is
-145.4 dB at tt. The crossings of the specification's ranges (`make crossings`), the DC transfer sweep
+The SNDR tone is 8.09 kHz (bin 53 of 2^16 points); one record's SNDR carries about +-0.5 dB of its
+own (datasheet). FoM = SNDR + 10 log10(78.125 kHz / 3.83 mW) is 144.6 dB at tt. The crossings of the specification's ranges (`make crossings`), the DC transfer sweep
 (`make dc-sweep`) and the model's SNDR against level and frequency (`make model-sweep`) are recorded
 in the datasheet.
 
-Run times. `.ci/run` on a clean clone (a sibling folder, empty HOME), commit 9cd4496: 56 minutes
-on 8 cores (56m18s wall, 326 CPU minutes), with a few single-thread noise runs of another clone beside
-it for part of the time. Its `signoff run signoff/caelum.toml` spec group took 2578 s and its faults
-678 s; `signoff/int1_core.toml` (DRC, LVS, extraction, core_gain and the layout fault) under 2
-minutes. The 30-minute aim is not met: the model bench (block runs of three threads, then the model)
-took 746-799 s a corner and the agree bench 715-955 s, with up to 20 runs on the 8 cores, and the
-resonator fault runs the model bench again at the four corners. The model bench alone at tt takes
-5.8 minutes (model_coef, 11.5 us of both integrators, is its longest block run; the model's two
-2^16-point records take about 3 s each in Icarus). The flow bench took 183 s in that run (127 s
-alone, 2 cores) and the decim bench 6 s. The dc deck took 408-434 s a corner (718 s for one mismatch
-sample). Drawing and extracting int1_core (`make layout extracted`) takes about 8 s.
+Run times. `.ci/run` on a clean clone (a sibling folder, empty HOME), commit c0660db: 46m42s on 8
+cores, with nothing else running. Its `signoff run signoff/caelum.toml` spec group took 2182 s and
+its faults 503 s; `signoff/int1_core.toml` (DRC, LVS, extraction, core_gain and the layout fault)
+under 2 minutes. The 30-minute aim is not met: the model bench (block runs of three threads, then
+the model) took 705-747 s a corner and the agree bench 603-829 s, with up to 20 runs on the 8
+cores, and the resonator fault runs the model bench again at the four corners. The model bench
+alone at tt takes 4.6-5.8 minutes (model_coef, 11.5 us of both integrators, is its longest block
+run; the model's two 2^16-point records take about 3 s each in Icarus). The flow bench took 163 s in
+that run (127 s alone, 2 cores) and the decim bench 6 s. The dc deck took 277-304 s a corner.
+Drawing and extracting int1_core (`make layout extracted`) takes about 8 s.
 
 Block figures, the crossings, the DC sweep and the project's own rows are in the datasheet
 ([docs/datasheet.md](docs/datasheet.md)); the review cases and their state in

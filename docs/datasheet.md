@@ -95,10 +95,9 @@ OTA input offset (core_dc, int1_core alone, 30 mismatch samples at tt, extracted
 ## Loop model (sign-off, model and agree)
 
 Figures in this section, in the reference and input currents and in the decimator section are from
-`.ci/run` on a clean clone (2026-12-23, 22:45-23:41 UTC, commit 9cd4496; run folders under
-`build/signoff/caelum/spec/model`, `agree`, `dc`, `decim` and `flow`), except the OTA gain and
-saturation rows, which are read from the same run's transfer tables (`transfer1.tbl`,
-`transfer2.tbl` in each model folder), and the SNDR sweeps (`make model-sweep`, below).
+`.ci/run` on a clean clone (2026-12-24, 00:30-01:17 UTC, commit c0660db; run folders under
+`build/signoff/caelum/spec/model`, `agree`, `dc`, `decim` and `flow`), except the SNDR sweeps
+(`make model-sweep`, below).
 
 The model (`model/caelum_model.sv`, real numbers in Icarus) runs the loop's difference equations one
 clock at a time: y1 += a1 (u - d FS) - g y2 and y2 += a2 (y1 - d FS), with d the comparator's
@@ -122,7 +121,7 @@ the sign-off's header and netlist (int1_core and the OTA extracted, the other ce
 | int2 time constant (ns) / slew (V/us) | 4.34 / 17 | 4.04 / 17 | 5.20 / 13 | 4.93 / 15 | model_coef, steps up to 0.1 V |
 | integrating time (ns) | 47.5 | 46.5 | 46.9 | 47.7 | settle |
 | comparator offset / hysteresis (mV) | 0.046 / 0.183 | 0.052 / 0.184 | 0.051 / 0.184 | 0.045 / 0.183 | comp, no mismatch |
-| input noise in band (uV rms, estimate) | 10.46 | 8.73 | 11.66 | 12.88 | noise |
+| input noise in band (uV rms, estimate) | 10.47 | 8.75 | 11.67 | 12.87 | noise |
 
 The int2 slew is the largest slope seen in steps of up to 0.1 V, a lower bound of the true slew rate,
 so the model slews int2 no faster than the circuit. The saturation is the least and largest output of
@@ -133,11 +132,11 @@ ota_dc bench compares the two over +-0.5 V.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | least margin |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 8.09 kHz (bin 53 of 2^16), to 78.125 kHz (dB) | 72.28 | 73.03 | 72.19 | 72.18 | >= 70 (76 stretch) | 2.18 |
-| largest integrator state at -3 dBFS (V) | 0.372 | 0.373 | 0.373 | 0.374 | <= 0.5 | 0.126 |
-| of which y2 (V) | 0.144 | 0.143 | 0.143 | 0.146 | | |
+| SNDR at -6 dBFS, 8.09 kHz (bin 53 of 2^16), to 78.125 kHz (dB) | 71.53 | 72.49 | 71.92 | 72.56 | >= 70 (76 stretch) | 1.53 |
+| largest integrator state at -3 dBFS (V) | 0.374 | 0.373 | 0.373 | 0.380 | <= 0.5 | 0.120 |
+| of which y2 (V) | 0.144 | 0.145 | 0.144 | 0.150 | | |
 | model against transistors, +-150 mV recovered (% FS) | 0.026 | 0.049 | 0.021 | 0.019 | <= 1 | 0.951 |
-| FoM = SNDR + 10 log10(78.125 kHz / power) (dB), power from the dc run | 145.4 | | | | | |
+| FoM = SNDR + 10 log10(78.125 kHz / power) (dB), power from the dc run | 144.6 | | | | | |
 
 The SNDR is taken over 2^16 points after 2048 settling cycles, with a Hann window, the tone's bin
 +-3 as signal and bins 0-2 left out. The agreement runs the dc deck on transistors and the model on
@@ -147,7 +146,7 @@ the specification's definition:
 | recovered (mV) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | +150 mV, transistors / model | 149.814 / 149.865 | 149.720 / 149.867 | 149.781 / 149.844 | 149.823 / 149.880 |
-| -150 mV, transistors / model | -149.789 / -149.867 | -149.752 / -149.869 | -149.790 / -149.811 | -149.846 / -149.882 |
+| -150 mV, transistors / model | -149.789 / -149.867 | -149.752 / -149.868 | -149.790 / -149.811 | -149.846 / -149.882 |
 
 The model's spectrum at -6 dBFS, tt:
 
@@ -158,9 +157,10 @@ The model's spectrum at -6 dBFS, tt:
 `make model-sweep` (2026-12-23, 23:43-23:54 UTC, commit 739ce1c; `build/model_sweep/spec/model_sweep/CORNER`)
 runs the model bench's block runs at each corner and then the model on longer sets of records, each
 2^16 points after 2048 settling cycles. These are model figures on parameters from extracted block
-runs. The same tone at -6 dBFS gives 71.53 dB at tt here against 72.28 dB in the sign-off run: the
-noise estimate moved by 0.05% (the noise bench's floor conductance, design note 57), and with it the
-loop's whole trajectory, so one record's SNDR carries about +-0.5 dB of its own.
+runs. One record's SNDR carries about +-0.5 dB of its own: before the noise bench's floor
+conductance (design note 57) moved the noise estimate at tt by 0.05%, the same -6 dBFS tone there
+gave 72.28 dB (`.ci/run` of 2026-12-23, 22:45 UTC) against 71.53 dB now, the loop's whole trajectory
+following the small change.
 
 | level (dBFS) | -60 | -50 | -40 | -30 | -20 | -12 | -9 | -6 | -4 | -3 | -2 | -1 | 0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
