@@ -62,12 +62,13 @@ let h2 = abs(hold2)
 let late_clock_hold_mv = 1e3 * (h1 * (h1 ge h2) + h2 * (h2 gt h1))
 print late_clock_hold_mv
 
-* bias current arriving at 5 us, in 100 ns
+* bias current arriving at 5 us, in 100 ns; the record runs 8 us past it, so that a start-up
+* slower than the 5 us row still reads as a number
 alterparam tclk=0
 alterparam tbias=5u
 alterparam tbrise=100n
 reset
-tran 0.5n 10u 0 2n
+tran 0.5n 13u 0 2n
 let target = (v(vrefp) + v(vrefn)) / 2
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)

@@ -44,6 +44,21 @@ xtopsp stp sump p2 p2b vdd vss tg_small
 xtopsn stn sumn p2 p2b vdd vss tg_small
 
 xcm vdd vss outp outn cmc vbcm vcm p1 p1b p2 p2b cmfb
+
+* phase and dac lines from clkgen: about 250 um of 0.3 um metal 2 a line to this integrator,
+* 0.08 fF/um to substrate by Magic's sky130A area and fringe values (estimate)
+cw_p1 p1 vss 20f
+cw_p1b p1b vss 20f
+cw_p1d p1d vss 20f
+cw_p1db p1db vss 20f
+cw_p2 p2 vss 20f
+cw_p2b p2b vss 20f
+cw_p2d p2d vss 20f
+cw_p2db p2db vss 20f
+cw_dacp dacp vss 20f
+cw_dacpb dacpb vss 20f
+cw_dacn dacn vss 20f
+cw_dacnb dacnb vss 20f
 .ends integrator2_open
 
 .subckt integrator2 vdd vss inp inn vrefp vrefn vcm vcmi outp outn ibn ibp
