@@ -65,14 +65,14 @@ decim:
 	$(PYTHON) -m meas.decim
 
 decim-plot: decim
-	$(PYTHON) docs/sinc3_plot.py
+	$(PYTHON) doc/sinc3_plot.py
 
 # the decimator through the stock OpenROAD flow, sky130hd, 2 cores
 flow:
 	$(PYTHON) -m flow.run
 
 sinc3-layout-plot:
-	$(PYTHON_EXE) docs/layout_plot.py build/flow/results/sky130hd/caelum_sinc3/base/6_final.gds caelum_sinc3 docs/sinc3_layout.png 500
+	$(PYTHON_EXE) doc/layout_plot.py build/flow/results/sky130hd/caelum_sinc3/base/6_final.gds caelum_sinc3 doc/sinc3_layout.png 500
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -99,7 +99,7 @@ extracted: build layout
 
 # PYTHON_EXE is a Python with the klayout module
 layout-plot: layout
-	$(PYTHON_EXE) docs/layout_plot.py build/layout/int1_core.gds int1_core docs/layout.png
+	$(PYTHON_EXE) doc/layout_plot.py build/layout/int1_core.gds int1_core doc/layout.png
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
-"""Writes the datasheet's plots (docs/*.png) from the sign-off run's folders.
+"""Writes the datasheet's plots (doc/*.png) from the sign-off run's folders.
 
-    python3 docs/plots.py            after `signoff run signoff/caelum.toml`, from its dc, loop and noise runs
+    python3 doc/plots.py            after `signoff run signoff/caelum.toml`, from its dc, loop and noise runs
                                      and the model's -6 dBFS record at tt, and after `make model-sweep`
 
 Each plot's title names the run folder it was drawn from. These PNGs are generated: rerun this to
@@ -128,10 +128,10 @@ def sndr_against_level(folder, out):
 
 def main():
     jobs = [
-        (dc_run, RUNS / "caelum/spec/dc/tt", ROOT / "docs/dc_tt.png"),
-        (loop_gain, RUNS / "caelum/spec/loop/tt", ROOT / "docs/loop_tt.png"),
-        (noise, RUNS / "caelum/spec/noise/tt", ROOT / "docs/noise_tt.png"),
-        (spectrum, RUNS / "caelum/spec/model/tt", ROOT / "docs/spectrum_tt.png"),
+        (dc_run, RUNS / "caelum/spec/dc/tt", ROOT / "doc/dc_tt.png"),
+        (loop_gain, RUNS / "caelum/spec/loop/tt", ROOT / "doc/loop_tt.png"),
+        (noise, RUNS / "caelum/spec/noise/tt", ROOT / "doc/noise_tt.png"),
+        (spectrum, RUNS / "caelum/spec/model/tt", ROOT / "doc/spectrum_tt.png"),
     ]
     missing = [str(folder) for _, folder, _ in jobs if not folder.is_dir()]
     if missing:
@@ -142,10 +142,10 @@ def main():
         print(f"wrote {out.relative_to(ROOT)}")
     sweep = ROOT / "build/model_sweep/spec/model_sweep"
     if sweep.is_dir():
-        sndr_against_level(sweep, ROOT / "docs/sndr_level.png")
-        print("wrote docs/sndr_level.png")
+        sndr_against_level(sweep, ROOT / "doc/sndr_level.png")
+        print("wrote doc/sndr_level.png")
     else:
-        print(f"no {sweep.relative_to(ROOT)}: docs/sndr_level.png not renewed (make model-sweep)")
+        print(f"no {sweep.relative_to(ROOT)}: doc/sndr_level.png not renewed (make model-sweep)")
     return 0
 
 

@@ -1,6 +1,6 @@
-"""Writes docs/sinc3_response.png: the decimator's response to 156.25 kHz, golden and measured on the RTL.
+"""Writes doc/sinc3_response.png: the decimator's response to 156.25 kHz, golden and measured on the RTL.
 
-    python3 docs/sinc3_plot.py       after `python3 -m meas.decim`, from its impulse run in build/decim
+    python3 doc/sinc3_plot.py       after `python3 -m meas.decim`, from its impulse run in build/decim
 """
 
 import sys
@@ -39,7 +39,7 @@ def main():
     axis.grid(lw=0.3)
     fig.suptitle(f"decimator response, RTL in Icarus: {words.relative_to(ROOT)}", fontsize=8)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/sinc3_response.png", dpi=90)
+    fig.savefig(ROOT / "doc/sinc3_response.png", dpi=90)
     plt.close(fig)
     return 0
 

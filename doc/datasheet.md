@@ -347,7 +347,7 @@ What the crossings found, and where each case stands:
   -40 C (the same corner) gives 90.0 dB with the
   clocked cmfb and -0.04 dB against the
   stand-in (row ota_gain_ff_cold_lowvdd).
-- The cases of the first cut's crossings, X1-X3 (docs/review.md), are rows of their own and met:
+- The cases of the first cut's crossings, X1-X3 (doc/review.md), are rows of their own and met:
   ota_gain at ff 1.7 V 125 C 82.9 dB, non-overlap at ff 1.9 V
   -40 C 1.53 ns, start-up at ff 1.9 V -40 C
   2.35 us.
@@ -461,5 +461,5 @@ Input-referred OTA noise density of the first integrator (sign-off, noise at tt)
 
 The model's spectrum at -6 dBFS and its SNDR against input level are in the loop model section.
 
-The plots are written by `python3 docs/plots.py` from the sign-off run's folders, and the layout plot
+The plots are written by `python3 doc/plots.py` from the sign-off run's folders, and the layout plot
 by `make layout-plot`.
