@@ -1,4 +1,3 @@
-"""Plot a built GDS cell to PNG, metals and devices only: layout_plot.py GDS CELL PNG [WIDTH]."""
 import sys
 
 import klayout.db as db
@@ -46,5 +45,5 @@ def plot(gds, cell, png, width=1600):
 
 if __name__ == "__main__":
     if len(sys.argv) not in (4, 5):
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: layout_plot.py GDS CELL PNG [WIDTH]")
     plot(*sys.argv[1:4], *(int(a) for a in sys.argv[4:]))

@@ -1,12 +1,3 @@
-"""Writes the datasheet's plots (doc/*.png) from the sign-off run's folders.
-
-    python3 doc/plots.py            after `signoff run signoff/caelum.toml`, from its dc, loop and noise runs
-                                     and the model's -6 dBFS record at tt, and after `make model-sweep`
-
-Each plot's title names the run folder it was drawn from. These PNGs are generated: rerun this to
-renew them.
-"""
-
 import re
 import sys
 from pathlib import Path

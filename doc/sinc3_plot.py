@@ -1,8 +1,3 @@
-"""Writes doc/sinc3_response.png: the decimator's response to 156.25 kHz, golden and measured on the RTL.
-
-    python3 doc/sinc3_plot.py       after `python3 -m meas.decim`, from its impulse run in build/decim
-"""
-
 import sys
 from pathlib import Path
 

@@ -1,4 +1,3 @@
-"""Readers for the OpenROAD flow's final reports of caelum_sinc3."""
 import json
 import re
 

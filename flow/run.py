@@ -1,10 +1,3 @@
-"""Runs caelum_sinc3 through the stock OpenROAD flow on sky130hd and prints its figures.
-
-Slacks are the worst paths of OpenSTA at the slow and the fast Liberty corner, on the routed design
-with its extracted parasitics and the 5% derate, from the flow's final report stage. Violations are
-the detailed router's DRC count of the routed layout, the antenna-violating nets of the final layout
-and its unrouted nets (two or more pins and no wire). The flow starts afresh under build/flow each run.
-"""
 import os
 import shutil
 import subprocess

@@ -1,13 +1,3 @@
-"""DC input recovered from the modulator's bit and integrator states, over held windows of a DC run.
-
-For N held cycles, with d = +-1 and the states read at the end of each sampling phase, the recovered
-input is the bit count corrected by the first integrator's change of state,
-u = FS mean(d) + (y1[N] - y1[0]) / (a1 N), which is what the decimated code carries. The resonator
-feeds -g y2 into the first integrator, so the loop settles where FS mean(d) + (y1[N] - y1[0]) / (a1 N)
-+ (g / a1) mean(y2) equals the input: that last term is an error of the recovered input, and is
-printed apart as resonator_pct.
-"""
-
 import argparse
 import sys
 from pathlib import Path
@@ -40,6 +30,8 @@ def read_bits(time, bit, edges, period):
     return np.where(logic > middle, 1.0, -1.0)
 
 
+# the resonator's (g / a1) mean(y2) is an error of the recovered input, which the
+# decimated code carries too: it is printed apart as resonator_pct, never taken out
 def estimate(time, phase, bit, y1, y2, start, cycles, a1, g, fs, before=1e-9):
     """Recovered input, resonator term and phase edges of the `cycles` cycles whose first sampling phase ends after `start`."""
     if np.max(phase) - np.min(phase) < 0.5:
@@ -61,7 +53,7 @@ def estimate(time, phase, bit, y1, y2, start, cycles, a1, g, fs, before=1e-9):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="DC input recovered from a dc run")
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--file", default="dc.dat")
     parser.add_argument("--start", type=float, required=True, help="time the first input segment starts, s")

@@ -1,10 +1,3 @@
-"""Self-checking bench of the sinc3/64 decimator, fed by the modulator model at its nominal parameters.
-
-The model makes the DC and tone streams; the impulse and full-scale streams are made here. Every
-word must equal the golden model's. It prints each check, then failures and reset_unknown; a
-missing tool or file, or a simulation that fails, ends it with an error and no figures.
-"""
-
 import argparse
 import shutil
 import subprocess
@@ -250,7 +243,7 @@ class Bench:
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="decimator bench and reset test")
     parser.add_argument("--out", default="build/decim")
     parser.add_argument("--model", default="model", help="folder with caelum_model.sv, caelum_tb.sv and nominal.params")
     parser.add_argument("--rtl", default="rtl/caelum_sinc3.sv")

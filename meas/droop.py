@@ -1,13 +1,3 @@
-"""Decimator response measured from its words on an impulse run: droop, table and latency.
-
-The run is an alternating bit pattern, which every window of the sinc3 sums to zero (its response
-is nil at half the bit rate), with one bit flipped at each of the 64 phases of the word clock, once
-each way. The codes drop three bits of the sum, so a flip up reads floor(h / 4) and a flip down
-floor(-h / 4): the tap is taken as 2 (up - down), which is exact where h / 4 is whole and off by
-at most 1 elsewhere. Delays count clocks from the one that samples the flipped bit to the one that
-registers the word.
-"""
-
 import argparse
 import sys
 
@@ -41,6 +31,8 @@ def impulse_stream(ratio=sinc3.RATIO):
     return bits, positions, directions
 
 
+# codes drop three bits of the sum, so a flip up reads floor(h / 4) and a flip down
+# floor(-h / 4): 2 (up - down) is the tap, exact where h / 4 is whole, off by 1 elsewhere
 def taps(clocks, codes, positions, directions, window=WINDOW, quiet=QUIET):
     """Impulse response by delay, from each phase's flip up and flip down."""
     clocks, codes = np.asarray(clocks), np.asarray(codes)
@@ -86,7 +78,7 @@ def measure(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="decimator droop and latency from an impulse run")
     parser.add_argument("words", help="words file of the impulse run")
     parser.add_argument("--table", action="store_true", help="print the response to 156.25 kHz as a table")
     args = parser.parse_args(argv)

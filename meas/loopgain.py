@@ -1,5 +1,3 @@
-"""Phase margin of each loop from the loop-gain files that the loop bench writes (lg_<loop>.dat)."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -50,7 +48,7 @@ def margins(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="phase margins from the loop bench")
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:

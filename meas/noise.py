@@ -1,12 +1,3 @@
-"""Input-referred in-band noise of the first integrator: kT/C plus the OTA's noise, an estimate from .noise.
-
-ngspice has no periodic noise analysis. The OTA's noise is sampled at the end of the integrating
-phase: above the band its input-referred density is weighted by the closed loop's response (relative
-to its in-band level), integrated to the end of the sweep and folded into the band by the
-oversampling ratio; the in-band part, flicker included, is taken as it is. The second integrator's
-noise is shaped by the loop and left out.
-"""
-
 import argparse
 import math
 import os
@@ -98,7 +89,7 @@ def run_budget(folder, temp_c):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="input-referred in-band noise estimate")
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--temp", type=float, help="temperature in C (default $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)

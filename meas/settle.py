@@ -1,8 +1,3 @@
-"""Settling of the first integrator: last time in the normal integrating phase outside 0.05 % of a 0.4 V step.
-
-The final value is taken at the end of a stretched integrating phase, so that a slow tail shows.
-"""
-
 import argparse
 import sys
 from pathlib import Path
@@ -64,7 +59,7 @@ def settle_time(time, output, phase, tail=50e-9, hold=1e-9):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="first integrator settling time")
     parser.add_argument("--file", default="settle.dat", help="wrdata file in the run folder")
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--output", default="y1", help="column of the differential output")

@@ -1,13 +1,3 @@
-"""Golden sinc3 decimator by 64, bit-exact with rtl/caelum_sinc3.sv, and its frequency response.
-
-The RTL runs three integrators at the bit rate and three combs at the word rate. The golden model
-takes the other road: one FIR of the kernel (64 ones convolved three times, 190 taps, sum 2^18)
-on the +-1 bits, with the bits before reset taken as zero as the cleared integrators take them.
-The word registered on clock 64 m (clocks counted from reset release) sums the bits sampled on
-clocks up to 64 m - 3, newest first. Each sum is shifted right by 3 (floor) and saturated to 16
-bits, so that all ones, +2^18, reads 32767.
-"""
-
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +28,8 @@ def signs(bits):
     return 2 * bits.astype(np.int64) - 1
 
 
+# one fir of the kernel instead of the rtl's integrators and combs; bits before reset
+# count as zero, as the cleared integrators take them
 def sums(bits):
     """Full-precision sums of the words the RTL registers over len(bits) clocks."""
     full = np.convolve(signs(bits), kernel())

@@ -1,12 +1,3 @@
-"""Start-up of the integrators' output common modes, read where the next stage samples them.
-
-The common-mode errors are read 1 ns before the end of each sampling and integrating phase, where
-the second integrator, the comparator and the resonator take their samples. The start-up time is
-taken from a reference instant (the supply ramp's end, or the moment the clock or the bias current
-arrives) to the first sampling instant after the last one outside the band. The ripple between
-those instants is printed apart, from the continuous waveform at the end of the run.
-"""
-
 import argparse
 import sys
 from pathlib import Path
@@ -51,7 +42,7 @@ def ripple(time, errors, span):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="output common-mode start-up times")
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--case", nargs=3, action="append", required=True, metavar=("FILE", "REFERENCE", "PREFIX"),
                         help="a run's file, the instant its time counts from (s), and its figures' prefix ('-' for none)")

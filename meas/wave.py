@@ -1,5 +1,3 @@
-"""Reading ngspice wrdata files and the run folder that signoff hands a post script."""
-
 import math
 import os
 import re
