@@ -75,7 +75,7 @@ sinc3-layout-plot:
 	$(PYTHON_EXE) doc/layout_plot.py build/flow/results/sky130hd/caelum_sinc3/base/6_final.gds caelum_sinc3 doc/sinc3_layout.png 500
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 tests
 
 signoff: build extracted
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
