@@ -86,7 +86,8 @@ pending:
 
 test: build pytest signoff pending
 
-# the drawn core: one Magic script draws ota and int1_core into build/layout/int1_core.gds
+# the drawn core: one Magic script draws ota, int1_array and their parent int1_core into
+# build/layout/int1_core.gds
 layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/int1_core.tcl </dev/null
@@ -94,8 +95,8 @@ layout:
 
 # their extracted netlists, fingers merged, are what the modulator's benches simulate
 extracted: build layout
-	signoff extract signoff/int1_core.toml int1_core ota --to build/extracted --out build/signoff/extract
-	for cell in int1_core ota; do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+	signoff extract signoff/int1_core.toml int1_core ota int1_array --to build/extracted --out build/signoff/extract
+	for cell in int1_core ota int1_array; do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # PYTHON_EXE is a Python with the klayout module
 layout-plot: layout

@@ -21,8 +21,8 @@ rcmi1 vdd vcmi 45.6k
 rcmi2 vcmi 0 54.4k
 
 * integrating-phase connections: cs1's top plates on the summing nodes, its bottom plates on the
-* references, cg's bottom plates on vcm; the ota's own pins joined to the plates
-xdut vdd vss sump sumn outp outn cmc vbcm ibn ibp sump sumn vrefp vrefn vcm vcm sump sumn outp outn int1_core
+* references, cg's bottom plates on vcm
+xdut vdd vss sump sumn outp outn cmc vbcm ibn ibp sump sumn vrefp vrefn vcm vcm int1_core
 
 * stand-in for the switched-capacitor cmfb, which has no dc path: the ota_dc bench shows the two
 * give the same gain

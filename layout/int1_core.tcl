@@ -1,8 +1,9 @@
-# int1_core and its ota, drawn with the kit's device generators
+# int1_core: the ota and int1_array, drawn with the kit's device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1_core.tcl
-# writes build/layout/int1_core.gds, which holds both cells
+# writes build/layout/int1_core.gds, which holds the three cells
+source [file join [file dirname [info script]] draw.tcl]
 
-# ---- sizes, from design/ota.sch and design/int1_core.sch
+# sizes, from design/ota.sch and design/int1_array.sch
 # name model W L nf drain gate source body
 set devices {
   MBN   nfet_01v8     8     1    1  ibn   ibn   vss  vss
@@ -73,7 +74,7 @@ set cc_units 4
 # the array's core columns, F for Cf1 and S for Cs1 (a1 = 2/5, so rows = cs1_units)
 set columns {F F S F S F F}
 
-# ---- ota floorplan: two stacks of rows (pmos, nmos) with the trunks between them, top row first;
+# ota floorplan: two stacks of rows (pmos, nmos) with the trunks between them, top row first;
 # a row is a list of segments {model L fingers}, one diffusion each
 # fingers: a start net then devices' names, one a finger (. a dummy shorted to the net beside it),
 # (A* all of A's fingers, A*n n of them), or units DEVICES ROW NROWS: matched devices in two-finger
@@ -110,49 +111,9 @@ set trunks {vdd bntp bntn bndp bndn vbs gdp vrp gpbp gnbp gpbn gnbn gpp gnp gpn 
 set ports {vdd vss inp inn outp outn cmc vbcm ibn ibp}
 set probes {tn tp gnp gnbp gpp gpbp fpp fpn fnp fnn}
 
-# ---- drawing helpers (um)
 foreach {n m w l nf d g s b} $devices { dict set dev $n [list $m $w $l $nf $d $g $s $b] }
 proc field {name key} { lindex [dict get $::dev $name] [lsearch {model w l nf d g s b} $key] }
-proc on_grid {v} { expr {round($v * 200.0) / 200.0} }
-proc rect {layer x0 y0 x1 y1} {
-  box values [on_grid [expr {min($x0,$x1)}]]um [on_grid [expr {min($y0,$y1)}]]um \
-    [on_grid [expr {max($x0,$x1)}]]um [on_grid [expr {max($y0,$y1)}]]um
-  paint $layer
-}
-# a via and its metals, as the kit's via procs draw them: {cut half-size, lower half-sizes, upper half-sizes}
-# via1 0.02 over its least size: Magic puts cuts on a 10 nm grid and drops one that has no room
-array set vias {
-  via1 {0.14  m1 0.19 0.14   m2 0.14 0.19}
-  via2 {0.16  m2 0.16 0.21   m3 0.21 0.185}
-  via3 {0.2   m3 0.25 0.2    m4 0.205 0.205}
-  via4 {0.6   m4 0.6 0.6     m5 0.8 0.8}
-}
-proc via {type x y} {
-  lassign $::vias($type) h lo lx ly up ux uy
-  rect $lo [expr {$x-$lx}] [expr {$y-$ly}] [expr {$x+$lx}] [expr {$y+$ly}]
-  rect $up [expr {$x-$ux}] [expr {$y-$uy}] [expr {$x+$ux}] [expr {$y+$uy}]
-  rect $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-}
-proc place {def x y {name ""}} {
-  box values 0 0 0 0
-  set inst [getcell $def child 0 0 parent [on_grid $x]um [on_grid $y]um]
-  if {$name ne ""} { select cell $inst; identify $name; set inst $name }
-  return $inst
-}
-# a generator's cell, made once for each parameter set
-proc generated {device args} {
-  set key [list $device {*}$args]
-  if {![info exists ::made($key)]} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device made {*}$args
-    set ::made($key) [instance list celldef made]
-    select cell made
-    delete
-  }
-  return $::made($key)
-}
-
-# ---- fingers of a segment
+# fingers of a segment
 # units of each matched device in this row, two-finger units, split evenly over the rows
 proc matched {devs row nrows} {
   set share {}; set i 0
@@ -207,7 +168,7 @@ proc walk {spec} {
   return [list $contacts $gates]
 }
 
-# ---- rows: gate nets on m2 tracks above a row, source/drain and ring nets on m2 tracks below;
+# rows: gate nets on m2 tracks above a row, source/drain and ring nets on m2 tracks below;
 # m1 stubs from each finger's gate and each contact; m3 trunks between the stacks join the tracks
 set pitch 0.8
 # tracks are kept by net and by the stack (side) that they serve
@@ -257,14 +218,6 @@ proc resistor {name} {
   lassign [defsize $def] hx hy
   return [dict create kind res def $def l $l top $top bottom $bottom ring vss pol n \
     gx [expr {2 * ($hx - 0.21)}] gy [expr {2 * ($hy - 0.21)}] ext 0.21]
-}
-proc defsize {def} {
-  set inst [place $def 0 0]
-  select cell $inst
-  lassign [box values] x0 y0 x1 y1
-  delete
-  set s [cif scale out]
-  return [list [expr {($x1 - $x0) * $s / 2.0}] [expr {($y1 - $y0) * $s / 2.0}]]
 }
 proc nets_of {s} {
   set g {}; set sd {}
@@ -349,18 +302,30 @@ proc draw_mos {s x0 y0 yg ys} {
   }
 }
 
-# ---- the capacitors: one grid of slots over both cells; the ota holds its load units' column,
-# int1_core the array: core columns within a dummy ring (two ring columns, two ring rows)
-# a unit's plates: bottom on an m3 stub to an m2 bus in the channel at its right, top by via4 to one of
-# two m5 lines over its column; dummies have their top plate bridged to the bottom on m4
+# the capacitors: one grid of slots over both cells; the ota holds its load units' column,
+# int1_array the array: core columns within a dummy ring (two ring columns, two ring rows)
+# a unit's plates: bottom on an m3 stub to a bus in the channel at its right (m2 in the ota's column,
+# m4 in the array's), top by via4 to one of two m5 lines over its column; dummies have their top
+# plate bridged to the bottom on m4
 set rows_c $cs1_units
 set ncol [llength $columns]
 foreach {k n} {F cf1_units S cs1_units} {
   set have [expr {[llength [lsearch -all $columns $k]] * $rows_c}]
   if {$have != 2 * [set $n]} { error "the columns give $have units for $n, not [expr {2 * [set $n]}]" }
 }
-# columns: pitch of a unit and a 6.46 um channel (capm.11 to the next column's stubs), rows a + 1.6
-set px [expr {$cap_unit + 1.86 + 4.6}]
+# array buses: m4 of bw, under 5 ohm over the column (docs/design-notes.md); the collected lines
+# below the array m3 of cw
+set bw 2.4
+set cw 3.0
+# columns: pitch of a unit and a channel of four buses, 0.4 um clear of the bottom plate's m4 at
+# the unit's right (its capm 0.73 left of the slot), the last stub 1.34 um from the next column's
+# capm (capm.11); rows a + 1.6
+set px [expr {$cap_unit + 1.4 + 4 * $bw + 3 * 0.4 + 1.2}]
+# joins to the ota's outputs: m4 risers of wj in the channel between the load units and the array,
+# m4 runs of wh above the top lines
+set wj 2.5
+set wh 2.4
+set g0 [expr {2.2 + 2 * $wj + 0.4 + 1.0}]
 set py [expr {$cap_unit + 1.6}]
 set pyl [expr {$cc_unit + 1.6}]
 set scols [lsearch -all $columns S]
@@ -392,7 +357,7 @@ proc column_nets {i} {
 proc side {i} { expr {$i ? $::cap_unit : $::cc_unit} }
 proc xslot {i} {
   if {$i == 0} { return $::xarray }
-  expr {$::xarray + ($::cc_unit + $::cap_unit) / 2.0 + 1.86 + 4.6 + ($i - 1) * $::px}
+  expr {$::xarray + ($::cc_unit + $::cap_unit) / 2.0 + $::g0 + ($i - 1) * $::px}
 }
 # the load units' column stands on the array's lower edge
 proc yslot {i j} {
@@ -401,7 +366,17 @@ proc yslot {i j} {
 }
 proc jrange {i} { expr {$i ? [list -1 $::rows_c] : [list 0 [expr {2 * $::cc_units - 1}]]} }
 proc xline {i k} { expr {[xslot $i] - 0.73 + ($k ? 2.6 : -2.6)} }
-proc xbus {i k} { expr {[xslot $i] + [side $i] / 2.0 + 1.43 + $k * 0.8} }
+proc xbus {i k} {
+  if {$i == 0} { return [expr {[xslot 0] + $::cc_unit / 2.0 + 1.43 + $k * 0.8}] }
+  expr {[xslot $i] + $::cap_unit / 2.0 + 1.4 + $::bw / 2.0 + $k * ($::bw + 0.4)}
+}
+# a via field: the cut layer over a box, both metals 0.1 past it; Magic draws the cuts
+proc viabox {type x0 y0 x1 y1} {
+  lassign $::vias($type) h lo lx ly up
+  rect $lo [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
+  rect $up [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
+  rect $type $x0 $y0 $x1 $y1
+}
 # draws columns imin..imax; buses run down to ycoll(net), lines up to ytop(net)
 proc columns {imin imax} {
   global cg_unit
@@ -432,14 +407,22 @@ proc columns {imin imax} {
       set k [lsearch $buses $bottom]
       set xb [xbus $i $k]
       rect m3 [expr {$x + $a / 2.0 + 0.6}] [expr {$y - 0.5}] [expr {$xb + 0.25}] [expr {$y + 0.5}]
-      via via2 $xb $y
+      via [expr {$i ? "via3" : "via2"}] $xb $y
       dict set hi $k [expr {max([dict exists $hi $k] ? [dict get $hi $k] : $y, $y)}]
     }
     dict for {k y} $hi {
       set net [lindex $buses $k]
       set yc [ycoll $net]
-      rect m2 [expr {[xbus $i $k] - 0.2}] [expr {$yc - 0.3}] [expr {[xbus $i $k] + 0.2}] [expr {$y + 0.3}]
-      via via2 [xbus $i $k] $yc
+      set xb [xbus $i $k]
+      if {$i == 0} {
+        rect m2 [expr {$xb - 0.2}] [expr {$yc - 0.3}] [expr {$xb + 0.2}] [expr {$y + 0.3}]
+        via via2 $xb $yc
+      } else {
+        set h [expr {$::bw / 2.0}]
+        set c [expr {$net eq "vss" ? 0.3 : $::cw / 2.0}]
+        rect m4 [expr {$xb - $h}] [expr {$yc - $c}] [expr {$xb + $h}] [expr {$y + 0.5}]
+        viabox via3 [expr {$xb - $h + 0.1}] [expr {$yc - $c + 0.1}] [expr {$xb + $h - 0.1}] [expr {$yc + $c - 0.1}]
+      }
     }
     dict for {k y} $lo {
       set net [lindex $lines $k]
@@ -448,9 +431,14 @@ proc columns {imin imax} {
     }
   }
 }
-set collected {vss outp sbn gbp sbp gbn outn}
+# collected lines: vss at the ota's own vss bus, the others below it
+set collected {vss outp outn sbp sbn gbp gbn}
 set tops {stp stn sump sumn}
-proc ycoll {net} { expr {$::yvss + [lsearch $::collected $net] * 1.0} }
+proc ycoll {net} {
+  set k [lsearch $::collected $net]
+  if {$k == 0} { return $::yvss }
+  expr {$::yvss - 0.7 - $::cw / 2.0 - ($k - 1) * ($::cw + 0.4)}
+}
 proc ytop {net} {
   set k [lsearch $::tops $net]
   if {$k < 0} { set k [expr {[lsearch {outp outn} $net] + [llength $::tops]}] }
@@ -459,7 +447,7 @@ proc ytop {net} {
   expr {max($yload, $ycore) + 2.0 + $k * 2.4}
 }
 
-# ---- the ota
+# the ota
 load ota
 # stack widths, the channel between them, then the rows
 set widths {}
@@ -565,33 +553,84 @@ dict for {key ys} $tracks {
   }
 }
 
-# ---- int1_core: the ota as x1, the core columns, their buses and every port labelled here
-load int1_core
-place ota 0 0 x1
+# int1_array: the array, its collected and top lines, and its joins to the ota's pins, each up to
+# a landing pad on the pin where int1_core places the two cells at one origin
+# joins: the ota's pin, then the array's net
+set joins {inp sumn inn sump outp outp outn outn}
+load int1_array
 columns 1 [expr {$ncol + 2}]
-set xb [expr {[xbus [expr {$ncol + 2}] 0] + 0.3}]
+set xe [expr {[xbus [expr {$ncol + 2}] 0] + $bw / 2.0}]
+# the outputs' risers stand between the load units and the array, their runs above the top lines
+set xl [expr {$xarray + $cc_unit / 2.0 + 2.2}]
+set xr [expr {$xl + 2 * $wj + 0.4}]
+proc xriser {net} { expr {$::xl + $::wj / 2.0 + [lsearch {outp outn} $net] * ($::wj + 0.4)} }
+proc yrun {net} { expr {[ytop outn] + 1.4 + $::wh / 2.0 + [lsearch {outp outn} $net] * ($::wh + 0.6)} }
 # vss reaches back under the load units' bus, where the ota's own vss bus ends
 foreach net $collected {
-  set xa [expr {[xbus [expr {$net ne "vss"}] 0] - 0.3}]
-  rect m3 $xa [expr {[ycoll $net] - 0.3}] $xb [expr {[ycoll $net] + 0.3}]
-  label $net c m3
-  port make
+  set yc [ycoll $net]
+  if {$net eq "vss"} {
+    set shape [list m3 [expr {[xbus 0 0] - 0.3}] [expr {$yc - 0.3}] $xe [expr {$yc + 0.3}]]
+  } else {
+    set xa [expr {$net in {outp outn} ? [xriser $net] - $wj / 2.0 : [xbus 1 0] - $bw / 2.0}]
+    set shape [list m3 $xa [expr {$yc - $cw / 2.0}] $xe [expr {$yc + $cw / 2.0}]]
+  }
+  rect {*}$shape
+  dict set shapes $net $shape
 }
 foreach net $tops {
-  rect m4 [xline 2 0] [expr {[ytop $net] - 0.8}] [xline [expr {$ncol + 1}] 1] [expr {[ytop $net] + 0.8}]
-  label $net c m4
+  set shape [list m4 [xline 2 0] [expr {[ytop $net] - 0.8}] [xline [expr {$ncol + 1}] 1] [expr {[ytop $net] + 0.8}]]
+  rect {*}$shape
+  dict set shapes $net $shape
+}
+foreach {pin net} $joins {
+  lassign [dict get $pins $pin] px0 py0 px1 py1
+  set tx [expr {($px0 + $px1) / 2.0}]
+  # the landing pad
+  rect m3 $px0 $py0 $px1 $py1
+  if {$net in $tops} {
+    # up the pin's trunk column, over on m4, under the risers on m3, on to the array's line
+    set y [ytop $net]
+    rect m3 $px0 $py0 $px1 [expr {$y + 0.2}]
+    via via3 $tx $y
+    rect m4 $tx [expr {$y - 0.8}] [expr {$xl - 0.6}] [expr {$y + 0.8}]
+    via via3 [expr {$xl - 0.6}] $y
+    rect m3 [expr {$xl - 0.6}] [expr {$y - 0.5}] [expr {$xr + 0.6}] [expr {$y + 0.5}]
+    via via3 [expr {$xr + 0.6}] $y
+    rect m4 [expr {$xr + 0.6}] [expr {$y - 0.8}] [xline 2 0] [expr {$y + 0.8}]
+  } else {
+    # from the collected line up the riser, back over the ota and down onto the pin
+    set xv [xriser $net]
+    set yc [ycoll $net]
+    set yr [yrun $net]
+    rect m4 [expr {$xv - $wj / 2.0}] [expr {$yc - $cw / 2.0}] [expr {$xv + $wj / 2.0}] [expr {$yr + $wh / 2.0}]
+    viabox via3 [expr {$xv - $wj / 2.0 + 0.1}] [expr {$yc - $cw / 2.0 + 0.1}] \
+      [expr {$xv + $wj / 2.0 - 0.1}] [expr {$yc + $cw / 2.0 - 0.1}]
+    rect m4 $px0 [expr {$yr - $wh / 2.0}] [expr {$xv + $wj / 2.0}] [expr {$yr + $wh / 2.0}]
+    rect m3 $px0 $py0 $px1 [expr {$yr + 0.2}]
+    via via3 $tx $yr
+  }
+}
+foreach net {vss sump sumn outp outn stp stn sbp sbn gbp gbn} {
+  rect {*}[dict get $shapes $net]
+  label $net c [lindex [dict get $shapes $net] 0]
   port make
 }
-foreach {net port} {vdd vdd inp osumn inn osump outp ooutp outn ooutn cmc cmc vbcm vbcm ibn ibn ibp ibp} {
-  rect m3 {*}[dict get $pins $net]
-  label $port c m3
+
+# int1_core: the ota as x1 and the array as x2, both at the origin; every port labelled here
+load int1_core
+place ota 0 0 x1
+place int1_array 0 0 x2
+foreach net {vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn} {
+  set shape [expr {[dict exists $shapes $net] ? [dict get $shapes $net] : [list m3 {*}[dict get $pins $net]]}]
+  rect {*}$shape
+  label $net c [lindex $shape 0]
   port make
 }
 foreach net $probes {
   rect m3 {*}[dict get $pins $net]
   label x1_$net c m3
 }
-# one GDS holds both cells: a second write in one session loses the resistors' RPM layer
+# one GDS holds the three cells: a second write in one session loses the resistors' RPM layer
 file mkdir build/layout
 select top cell
 gds write build/layout/int1_core.gds

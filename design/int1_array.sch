@@ -4,40 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=sump}
-C {devices/iopin.sym} -300 90 0 0 {name=p4 lab=sumn}
-C {devices/opin.sym} -300 120 0 0 {name=p5 lab=outp}
-C {devices/opin.sym} -300 150 0 0 {name=p6 lab=outn}
-C {devices/ipin.sym} -300 180 0 0 {name=p7 lab=cmc}
-C {devices/opin.sym} -300 210 0 0 {name=p8 lab=vbcm}
-C {devices/iopin.sym} -300 240 0 0 {name=p9 lab=ibn}
-C {devices/iopin.sym} -300 270 0 0 {name=p10 lab=ibp}
-C {devices/iopin.sym} -300 420 0 0 {name=p15 lab=stp}
-C {devices/iopin.sym} -300 450 0 0 {name=p16 lab=stn}
-C {devices/iopin.sym} -300 300 0 0 {name=p11 lab=sbp}
-C {devices/iopin.sym} -300 330 0 0 {name=p12 lab=sbn}
-C {devices/iopin.sym} -300 360 0 0 {name=p13 lab=gbp}
-C {devices/iopin.sym} -300 390 0 0 {name=p14 lab=gbn}
-C {devices/iopin.sym} -300 480 0 0 {name=p17 lab=osump}
-C {devices/iopin.sym} -300 510 0 0 {name=p18 lab=osumn}
-C {devices/iopin.sym} -300 540 0 0 {name=p19 lab=ooutp}
-C {devices/iopin.sym} -300 570 0 0 {name=p20 lab=ooutn}
-T {ota} -60 -110 0 0 0.4 0.4 {}
-C {design/ota.sym} 0 100 0 0 {name=x1}
-C {devices/lab_pin.sym} -80 0 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -80 20 0 0 {name=l2 lab=vss}
-C {devices/lab_pin.sym} -80 40 0 0 {name=l3 lab=osumn}
-C {devices/lab_pin.sym} -80 60 0 0 {name=l4 lab=osump}
-C {devices/lab_pin.sym} -80 80 0 0 {name=l5 lab=ooutp}
-C {devices/lab_pin.sym} -80 100 0 0 {name=l6 lab=ooutn}
-C {devices/lab_pin.sym} -80 120 0 0 {name=l7 lab=cmc}
-C {devices/lab_pin.sym} -80 140 0 0 {name=l8 lab=vbcm}
-C {devices/lab_pin.sym} -80 160 0 0 {name=l9 lab=ibn}
-C {devices/lab_pin.sym} -80 180 0 0 {name=l10 lab=ibp}
-T {osump is the inverting input, joined to sump above} 20 140 0 0 0.2 0.2 {}
-T {capacitor array as drawn: 9 x 10 with a dummy ring, 500 fF units (15.6 um), top plates on the ota side: cs1 4 pF and cf1 10 pF a side, twice the first cut for kT/C and the folded ota noise} -60 190 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vss}
+C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=sump}
+C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=sumn}
+C {devices/iopin.sym} -300 90 0 0 {name=p4 lab=outp}
+C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=outn}
+C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=stp}
+C {devices/iopin.sym} -300 180 0 0 {name=p7 lab=stn}
+C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=sbp}
+C {devices/iopin.sym} -300 240 0 0 {name=p9 lab=sbn}
+C {devices/iopin.sym} -300 270 0 0 {name=p10 lab=gbp}
+C {devices/iopin.sym} -300 300 0 0 {name=p11 lab=gbn}
+T {capacitor array as drawn: 9 x 10 with a ring of 32 dummies, 500 fF units (15.6 um), top plates on the ota side: cs1 4 pF and cf1 10 pF a side, twice the first cut for kT/C and the folded ota noise} -60 190 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CD1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l12 lab=vss}
