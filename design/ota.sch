@@ -351,3 +351,52 @@ C {devices/lab_pin.sym} 2400 2430 0 1 {name=l218 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 2400 0 0 {name=CCn4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 2370 0 1 {name=l219 lab=outn}
 C {devices/lab_pin.sym} 2800 2430 0 1 {name=l220 lab=vss}
+T {dummies as drawn: shorted fingers at the ends of the matched rows, each on the net beside it} -60 2590 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=MD1 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l221 lab=bntp}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l222 lab=bntp}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=l223 lab=bntp}
+C {devices/lab_pin.sym} 20 2700 0 1 {name=l224 lab=vdd}
+T {4 fingers on bntp} 40 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=MD2 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2670 0 1 {name=l225 lab=bntn}
+C {devices/lab_pin.sym} 380 2700 0 0 {name=l226 lab=bntn}
+C {devices/lab_pin.sym} 420 2730 0 1 {name=l227 lab=bntn}
+C {devices/lab_pin.sym} 420 2700 0 1 {name=l228 lab=vdd}
+T {4 fingers on bntn} 440 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2700 0 0 {name=MD3 L=1 W=76.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2670 0 1 {name=l229 lab=vdd}
+C {devices/lab_pin.sym} 780 2700 0 0 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 820 2730 0 1 {name=l231 lab=vdd}
+C {devices/lab_pin.sym} 820 2700 0 1 {name=l232 lab=vdd}
+T {8 fingers on vdd} 840 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2700 0 0 {name=MD4 L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2670 0 1 {name=l233 lab=tp}
+C {devices/lab_pin.sym} 1180 2700 0 0 {name=l234 lab=tp}
+C {devices/lab_pin.sym} 1220 2730 0 1 {name=l235 lab=tp}
+C {devices/lab_pin.sym} 1220 2700 0 1 {name=l236 lab=tp}
+T {8 fingers on tp} 1240 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2700 0 0 {name=MD5 L=2 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2670 0 1 {name=l237 lab=vdd}
+C {devices/lab_pin.sym} 1580 2700 0 0 {name=l238 lab=vdd}
+C {devices/lab_pin.sym} 1620 2730 0 1 {name=l239 lab=vdd}
+C {devices/lab_pin.sym} 1620 2700 0 1 {name=l240 lab=vdd}
+T {12 fingers on vdd} 1640 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2700 0 0 {name=MD6 L=2.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2670 0 1 {name=l241 lab=vss}
+C {devices/lab_pin.sym} 1980 2700 0 0 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 2020 2730 0 1 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 2020 2700 0 1 {name=l244 lab=vss}
+T {8 fingers on vss} 2040 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2700 0 0 {name=MD7 L=0.35 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2670 0 1 {name=l245 lab=tn}
+C {devices/lab_pin.sym} 2380 2700 0 0 {name=l246 lab=tn}
+C {devices/lab_pin.sym} 2420 2730 0 1 {name=l247 lab=tn}
+C {devices/lab_pin.sym} 2420 2700 0 1 {name=l248 lab=vss}
+T {8 fingers on tn} 2440 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2700 0 0 {name=MD8 L=1 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2670 0 1 {name=l249 lab=vss}
+C {devices/lab_pin.sym} 2780 2700 0 0 {name=l250 lab=vss}
+C {devices/lab_pin.sym} 2820 2730 0 1 {name=l251 lab=vss}
+C {devices/lab_pin.sym} 2820 2700 0 1 {name=l252 lab=vss}
+T {8 fingers on vss} 2840 2740 0 0 0.2 0.2 {}

@@ -369,3 +369,57 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    from -1.25 to -2.34 mV (the keeper's nA nodes load on it), so it was not kept. Not mended: the
    cmfb row has no figure at that crossing. The modulator itself starts there from its supply ramp
    (start-up 3.60 us, late clock 1.35 us in the crossings table).
+59. **int1_core was two islands** (`make layout`, the core as first drawn): the script labelled the
+   ota's pins as ports of their own (inp as osumn, inn as osump, outp as ooutp, outn as ooutn), and
+   only spice/integrator1.sp joined them to the plates. osump sat at (95.8, -88.3) um and the array's
+   sump line at y = 38.7 um from x = 222 um; ooutp at (94.8, 43.4) um and the array's outp line at
+   y = -162.3 um. No extracted netlist held those wires, and LVS could not see a swapped pair, since
+   the schematic held the same split. Fix: three cells from the one script. `ota` is unchanged (its
+   cell XORs empty against the previous GDS on every layer); `int1_array` holds the capacitors and
+   every wire of the four joins, up to landing pads that lie on the ota's pins (the summing joins up
+   the pin's own trunk column on m3, then m4; the output joins from their collected lines up two
+   m4 risers between the load units and the array, back over the ota on m4 and down onto the pin);
+   `int1_core` places both at one origin and labels its ports. A bench can place the two leaves
+   side by side and simulate the same wires. The parent is spice/int1_core.sp.
+60. **Magic and KLayout m4 spacing in int1_array, 15,447 met4.2 errors** (`signoff run
+   signoff/int1_core.toml --only drc,lvs`, first cut of the m4 buses): cap_mim_m3_1 draws its capm
+   0.73 um left of its cell's origin and brings the bottom plate up to a 0.48 um m4 strip at its right
+   edge, 8.71 um right of the origin. The first bus began 0.09 um from that strip, and the output
+   risers ran 0.13 um past column 1's capm edge onto its top-plate m4. Fix: the first bus 1.4 um past
+   the unit's half side (0.49 um clear), the risers 1.0 um short of column 1's slot.
+61. **capm.11 in int1_array, 18 errors** (same command, next run): the stub to a channel's fourth
+   bus ended 1.22 um from the next column's capm, where unrelated m3 needs 1.34 um. Fix: the channel
+   keeps 1.2 um right of its last bus; the column pitch is 29.0 um.
+62. **xschem refused int1_array.sch with exit 10** (`make build`: "Unmatched subcircuit schematic pin
+   direction: outp, opin <--> inout"): the pins copied from int1_core.sch were opin, the new symbol's
+   inout. Fix: iopin in the schematic.
+63. **E4: the array's column buses were about 54 ohm in series with Cf1** (first drawn core, 0.4 um
+   m2, about 170 um). Sheet resistances from the kit's Magic tech file
+   ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, extract styles, mohm/sq typical / high-end /
+   low-end): met1 and met2 125 / 145 / 105, met3 and met4 47 / 56 / 38, met5 29 / 36 / 21. Then
+   170 / 0.4 = 425 squares of m2: 53 ohm (62 at the high end). Fix: the column buses are m4, 2.4 um
+   wide, in a 13.4 um channel (four buses at 2.8 um pitch). The longest, as drawn from the far edge
+   of its collected line to 0.5 um past its top tap, is 171.4 um: 71.4 squares, 3.36 ohm typical and
+   4.00 ohm at the high end. The collected lines under the array widened from 0.6 um to 3.0 um of m3
+   (longest 257.8 um: 4.04 ohm, 4.81 at the high end). The output joins: risers 2.5 um of m4,
+   214.3 and 220.7 um (4.03 and 4.15 ohm), runs 2.4 um of m4, 101.9 and 99.3 um (2.00 and 1.94 ohm).
+   The summing joins are 0.5 um m3 up their trunk columns, 127.6 and 129.0 um (12.0 and 12.1 ohm),
+   and carry only the input pairs' gate charge. Vias are left out. The cost is area: the column pitch
+   goes from 22.06 to 29.0 um, and int1_core from 91,246 um^2 (433.9 x 210.3 um) to 116,839 um^2
+   (493.6 x 236.7 um). Extraction stays capacitance only, so no bench sees these resistances.
+64. **E6: LVS is blind to dummies** (`signoff run signoff/int1_core.toml --only lvs` on netlists
+   edited for the test, then restored): with 19 of the array's 32 dummies in its schematic, and one
+   of the ota's dummy groups at 3 fingers of the 4 drawn, all three cells still matched, since
+   shorted dummies are dropped. So the schematics now hold what is drawn, count for count, by
+   construction: int1_array.sch has the drawn ring's 32 units (two ring columns of 10, two ring rows
+   of the 7 core columns, less the two Cg slots), and ota.sch gains MD1-MD8, the 60 dummy fingers
+   that the script draws at the ends of its matched rows (4 on bntp, 4 on bntn, 8 on tp, 8 on tn,
+   36 on vdd and vss), each group one shorted device of its drawn model, L and finger width.
+65. **signoff cannot match int1_core without its leaves** (`signoff run` on a configuration listing
+   int1_core alone, `--only lvs,pex`: "the schematic of int1_core has no .subckt ota, which int1_core
+   uses"). The parent's SPICE takes its subcircuits from the other listed cells, so
+   signoff/int1_core.toml lists ota and int1_array as well. A bench that names int1_core gets its
+   flat extraction (core_dc's cells.spice holds one int1_core subcircuit with both leaves' devices
+   and probes such as x1_tn), so a listed parent hides its leaves' own extractions from that bench.
+   A bench that must break the loop at the leaves' boundary lists the two leaves, not the parent, and
+   places them itself.
