@@ -40,8 +40,10 @@ noise estimate), writes every parameter with the run it came from, and runs the 
 typed in. The agree bench runs the same blocks and the transistor dc deck side by side.
 
 The first integrator's core (int1_core: its OTA with Cs1, Cf1 and Cg in a common-centroid MIM array
-with a dummy ring) is drawn in Magic by `layout/int1_core.tcl`; its extracted netlist (capacitance
-only) is what every modulator bench simulates, in both integrators for the OTA.
+with a dummy ring) is drawn in Magic by `layout/int1_core.tcl` as one placeable cell: the leaves
+`ota` and `int1_array` (the capacitors and every wire that joins them to the OTA's pins), placed by
+`int1_core` (spice/int1_core.sp). Its extracted netlist (capacitance only) is what every modulator
+bench simulates, in both integrators for the OTA.
 
 ![int1_core as drawn](docs/layout.png)
 
@@ -85,13 +87,14 @@ in the datasheet.
 Run times. `.ci/run` on a clean clone (a sibling folder, empty HOME), commit c0660db: 46m42s on 8
 cores, with nothing else running. Its `signoff run signoff/caelum.toml` spec group took 2182 s and
 its faults 503 s; `signoff/int1_core.toml` (DRC, LVS, extraction, core_gain and the layout fault)
-under 2 minutes. The 30-minute aim is not met: the model bench (block runs of three threads, then
+under 2 minutes. Since int1_core was split into its two leaves, with two layout faults, `signoff run
+signoff/int1_core.toml` alone took 187 s (2026-12-24, 05:21-05:24 UTC, not inside `.ci/run`). The 30-minute aim is not met: the model bench (block runs of three threads, then
 the model) took 705-747 s a corner and the agree bench 603-829 s, with up to 20 runs on the 8
 cores, and the resonator fault runs the model bench again at the four corners. The model bench
 alone at tt takes 4.6-5.8 minutes (model_coef, 11.5 us of both integrators, is its longest block
 run; the model's two 2^16-point records take about 3 s each in Icarus). The flow bench took 163 s in
 that run (127 s alone, 2 cores) and the decim bench 6 s. The dc deck took 277-304 s a corner.
-Drawing and extracting int1_core (`make layout extracted`) takes about 8 s.
+Drawing and extracting int1_core and its two leaves (`make layout extracted`) takes about 18 s.
 
 Block figures, the crossings, the DC sweep and the project's own rows are in the datasheet
 ([docs/datasheet.md](docs/datasheet.md)); the review cases and their state in
@@ -105,7 +108,7 @@ Block figures, the crossings, the DC sweep and the project's own rows are in the
 | `make` (`make run`) | builds the netlists and the drawn core, and runs the whole modulator on transistors at tt on +150 mV and -150 mV, printing the recovered inputs and the supply power |
 | `make test` | builds everything from source, runs the measurement scripts' tests, runs `signoff run` on each configuration in `signoff/` (the modulator, and int1_core alone with DRC, LVS and its gain), and prints `signoff/pending` |
 | `make build` | only the xschem netlists of the leaf cells (`build/xschem/`) |
-| `make layout` | draws int1_core and its OTA into `build/layout/int1_core.gds` (Magic, one script) |
+| `make layout` | draws ota, int1_array and their parent int1_core into `build/layout/int1_core.gds` (Magic, one script) |
 | `make extracted` | extracts them (`signoff extract`) and merges each transistor's parallel fingers (`build/merged/`), the netlists the benches simulate |
 | `make layout-plot` | renews `docs/layout.png` from the GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make crossings` | each block's bench at the eight crossings of `crossings/crossings.toml`, outside CI (`build/crossings/spec/table.md`) |
@@ -130,9 +133,9 @@ the Python packages with pip, then calls `make test`.
 
 | path | contents |
 |---|---|
-| `design/` | leaf cells as xschem schematics and symbols: ota, int1_core, cmfb, tg_in, tg_ota, tg_small, clkgen, comparator, biasgen |
-| `spice/` | the levels above, in hand-written SPICE: integrator1, integrator2, caelum_mod |
-| `layout/` | the Magic script that draws int1_core, and the finger-merging script for its extracted netlist |
+| `design/` | leaf cells as xschem schematics and symbols: ota, int1_array, cmfb, tg_in, tg_ota, tg_small, clkgen, comparator, biasgen |
+| `spice/` | the levels above, in hand-written SPICE: int1_core, integrator1, integrator2, caelum_mod |
+| `layout/` | the Magic script that draws int1_core and its leaves, its drawing procs (draw.tcl), and the finger-merging script for its extracted netlists |
 | `benches/` | ngspice decks, one a bench |
 | `meas/` | measurement scripts run after the decks (DC estimate, settling, phase margin, noise folding, start-up), the model and agree benches with their block-run readers, the SNDR script, and the decimator's golden sinc3, droop and bench |
 | `model/` | the real-number SystemVerilog model of the modulator, its Icarus testbench, and the nominal parameters of the ideal loop (the decimator bench's stimulus and the model tests; never the model bench) |

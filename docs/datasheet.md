@@ -436,12 +436,19 @@ at the fast corner (0.155 ns; slow 0.715 ns). The block holds 1177 standard cell
 ## Layout
 
 int1_core, its OTA with Cs1 (8 units a side), Cf1 (20 a side) and Cg in a 9 x 10 common-centroid
-array of 15.6 um cap_mim_m3_1 units with a dummy ring, is drawn by `layout/int1_core.tcl`
-(`make layout`): 433.9 x 210.3 um (91,246 um^2), the OTA 235.3 x 210.3 um. `signoff run
-signoff/int1_core.toml` runs Magic DRC, LVS against the schematic and the core's own gain
-(core_gain) on the extracted netlist: SIGNOFF PASS in the `.ci/run` of 2026-12-23 (zero DRC
-errors, LVS match for both cells, core_gain 85.6 dB at ff_hot, 85.6-89.9 dB over the four corners,
-and the planted layout fault caught by LVS).
+array of 15.6 um cap_mim_m3_1 units with a ring of 32 dummies, is drawn by `layout/int1_core.tcl`
+(`make layout`) as two leaves placed at one origin by their parent: `ota` (235.3 x 210.3 um,
+49,493 um^2, with its output load units) and `int1_array` (357.2 x 236.7 um, 84,545 um^2: the
+capacitors, their buses and every wire that joins them to the OTA's pins, up to landing pads on
+those pins), in `int1_core` (493.6 x 236.7 um, 116,839 um^2). The array's column buses are 2.4 um m4
+(at most 3.4 ohm, 4.0 ohm at the kit's high-end sheet resistance) and its collected lines 3.0 um m3
+(at most 4.0 ohm, 4.8); design notes entry 63. `signoff run signoff/int1_core.toml` runs Magic and
+KLayout DRC, LVS of the three cells against their schematics (int1_core's is spice/int1_core.sp)
+and the core's own gain (core_gain) on the extracted netlist: SIGNOFF PASS on 2026-12-24
+(05:21-05:24 UTC, 187 s): zero DRC errors, LVS matched (ota 68 devices and 10 ports, int1_array 90
+and 11, int1_core 158 and 16), core_gain 85.63 dB at ff_hot, 86.41 at ss_cold, 85.67 at ss_hot and
+89.94 at tt (extracted), and both planted layout faults caught by LVS: a Cf1 unit drawn as a dummy
+(int1_array), and the OTA's output joins swapped (int1_core).
 
 ![int1_core layout](layout.png)
 
