@@ -94,9 +94,11 @@ layout:
 	@test -s build/layout/int1_core.gds
 
 # their extracted netlists, fingers merged, are what the modulator's benches simulate
+# lvs drops shorted dummies, so the leaves' dummy counts are held to their schematics here
 extracted: build layout
 	signoff extract signoff/int1_core.toml int1_core ota int1_array --to build/extracted --out build/signoff/extract
 	for cell in int1_core ota int1_array; do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+	for cell in ota int1_array; do $(PYTHON) layout/dummies.py build/xschem/$$cell.spice build/extracted/$$cell.spice || exit 1; done
 
 # PYTHON_EXE is a Python with the klayout module
 layout-plot: layout

@@ -414,7 +414,10 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    construction: int1_array.sch has the drawn ring's 32 units (two ring columns of 10, two ring rows
    of the 7 core columns, less the two Cg slots), and ota.sch gains MD1-MD8, the 60 dummy fingers
    that the script draws at the ends of its matched rows (4 on bntp, 4 on bntn, 8 on tp, 8 on tn,
-   36 on vdd and vss), each group one shorted device of its drawn model, L and finger width.
+   36 on vdd and vss), each group one shorted device of its drawn model, L and finger width. Since
+   LVS cannot hold these counts, `make extracted` runs layout/dummies.py on each leaf: it counts the
+   shorted dummies of the schematic and of the extracted netlist by model, net, bulk, L and finger
+   width, and fails on any difference (60 in the ota, 32 in int1_array).
 65. **signoff cannot match int1_core without its leaves** (`signoff run` on a configuration listing
    int1_core alone, `--only lvs,pex`: "the schematic of int1_core has no .subckt ota, which int1_core
    uses"). The parent's SPICE takes its subcircuits from the other listed cells, so
