@@ -616,12 +616,15 @@ foreach net {vss sump sumn outp outn stp stn sbp sbn gbp gbn} {
   port make
 }
 
-# int1_core: the ota as x1 and the array as x2, both at the origin; every port labelled here
+# int1_core: the ota as x1 and the array as x2, both at the origin; every port labelled here, on a
+# tab of at most 2 um that lies within the leaf's own shape
 load int1_core
 place ota 0 0 x1
 place int1_array 0 0 x2
 foreach net {vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn} {
   set shape [expr {[dict exists $shapes $net] ? [dict get $shapes $net] : [list m3 {*}[dict get $pins $net]]}]
+  lassign $shape layer x0 y0 x1 y1
+  set shape [list $layer $x0 $y0 [expr {min($x1, $x0 + 2.0)}] [expr {min($y1, $y0 + 2.0)}]]
   rect {*}$shape
   label $net c [lindex $shape 0]
   port make

@@ -88,7 +88,8 @@ Run times. `.ci/run` on a clean clone (a sibling folder, empty HOME), commit c06
 cores, with nothing else running. Its `signoff run signoff/caelum.toml` spec group took 2182 s and
 its faults 503 s; `signoff/int1_core.toml` (DRC, LVS, extraction, core_gain and the layout fault)
 under 2 minutes. Since int1_core was split into its two leaves, with two layout faults, `signoff run
-signoff/int1_core.toml` alone took 187 s (2026-12-24, 05:21-05:24 UTC, not inside `.ci/run`). The 30-minute aim is not met: the model bench (block runs of three threads, then
+signoff/int1_core.toml` alone took 187 to 262 s in three runs on 2026-12-24 (05:11-05:34 UTC, not
+inside `.ci/run`, on 8 cores shared with other work). The 30-minute aim is not met: the model bench (block runs of three threads, then
 the model) took 705-747 s a corner and the agree bench 603-829 s, with up to 20 runs on the 8
 cores, and the resonator fault runs the model bench again at the four corners. The model bench
 alone at tt takes 4.6-5.8 minutes (model_coef, 11.5 us of both integrators, is its longest block
@@ -135,7 +136,7 @@ the Python packages with pip, then calls `make test`.
 |---|---|
 | `design/` | leaf cells as xschem schematics and symbols: ota, int1_array, cmfb, tg_in, tg_ota, tg_small, clkgen, comparator, biasgen |
 | `spice/` | the levels above, in hand-written SPICE: int1_core, integrator1, integrator2, caelum_mod |
-| `layout/` | the Magic script that draws int1_core and its leaves, its drawing procs (draw.tcl), and the finger-merging script for its extracted netlists |
+| `layout/` | the Magic script that draws int1_core and its leaves, its drawing procs (draw.tcl), the finger-merging script for its extracted netlists, and the dummy count check (dummies.py) |
 | `benches/` | ngspice decks, one a bench |
 | `meas/` | measurement scripts run after the decks (DC estimate, settling, phase margin, noise folding, start-up), the model and agree benches with their block-run readers, the SNDR script, and the decimator's golden sinc3, droop and bench |
 | `model/` | the real-number SystemVerilog model of the modulator, its Icarus testbench, and the nominal parameters of the ideal loop (the decimator bench's stimulus and the model tests; never the model bench) |

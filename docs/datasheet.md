@@ -445,7 +445,7 @@ those pins), in `int1_core` (493.6 x 236.7 um, 116,839 um^2). The array's column
 (at most 4.0 ohm, 4.8); design notes entry 63. `signoff run signoff/int1_core.toml` runs Magic and
 KLayout DRC, LVS of the three cells against their schematics (int1_core's is spice/int1_core.sp)
 and the core's own gain (core_gain) on the extracted netlist: SIGNOFF PASS on 2026-12-24
-(05:21-05:24 UTC, 187 s): zero DRC errors, LVS matched (ota 68 devices and 10 ports, int1_array 90
+(05:30-05:34 UTC, 239 s): zero DRC errors, LVS matched (ota 68 devices and 10 ports, int1_array 90
 and 11, int1_core 158 and 16), core_gain 85.63 dB at ff_hot, 86.41 at ss_cold, 85.67 at ss_hot and
 89.94 at tt (extracted), and both planted layout faults caught by LVS: a Cf1 unit drawn as a dummy
 (int1_array), and the OTA's output joins swapped (int1_core).
