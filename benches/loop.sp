@@ -37,9 +37,11 @@ vin inpsrc 0 0.9
 rinp inpsrc insp 100
 rinn inpsrc insn 100
 
-* int1 as in the modulator, its loop opened at the ota's outputs: main probe between o1 and y1,
-* cm probe between the cmfb's output (cms1) and the ota's cmc pin (cmc1)
-xc1 vdd vss s1p s1n y1p y1n cmc1 vbcm1 ibn1 ibp1 st1p st1n sb1p sb1n gb1p gb1n s1p s1n o1p o1n int1_core
+* int1 as in the modulator, its loop opened between int1_core's two drawn leaves at the ota's
+* outputs: main probe between o1 and y1, cm probe between the cmfb's output (cms1) and the ota's
+* cmc pin (cmc1)
+xo1 vdd vss s1n s1p o1p o1n cmc1 vbcm1 ibn1 ibp1 ota
+xa1 vss s1p s1n y1p y1n st1p st1n sb1p sb1n gb1p gb1n int1_array
 xi1 vdd vss insp insn vrefp vrefn vcm vcmi y2p y2n y1p y1n
 + p1 p1b p1d p1db p2 p2b p2d p2db p2d p2db lo hi s1p s1n st1p st1n sb1p sb1n gb1p gb1n cms1 vbcm1 integrator1_switches
 vm1p y1p o1p dc 0 ac 0
@@ -76,10 +78,10 @@ ldc2n d2n s2n 1g
 xcmp vdd vss y2p y2n lo q qb comparator
 
 * booster probes: the ota's gate stoppers split each booster from its cascode gate
-ibvn1 xc1.x1.gnbp xc1.x1.gnp dc 0 ac 0
-iban1 0 xc1.x1.gnbp dc 0 ac 0
-ibvp1 xc1.x1.gpbp xc1.x1.gpp dc 0 ac 0
-ibap1 0 xc1.x1.gpbp dc 0 ac 0
+ibvn1 xo1.gnbp xo1.gnp dc 0 ac 0
+iban1 0 xo1.gnbp dc 0 ac 0
+ibvp1 xo1.gpbp xo1.gpp dc 0 ac 0
+ibap1 0 xo1.gpbp dc 0 ac 0
 ibvn2 xi2.xcore.xota.gnbp xi2.xcore.xota.gnp dc 0 ac 0
 iban2 0 xi2.xcore.xota.gnbp dc 0 ac 0
 ibvp2 xi2.xcore.xota.gpbp xi2.xcore.xota.gpp dc 0 ac 0
@@ -142,8 +144,8 @@ alter @iban1[acmag] = 1
 ac dec 20 10k 10g
 alter @iban1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xc1.x1.gnbp) / ({$pv}.v(xc1.x1.gnbp) + rst)
-let iload = (v(xc1.x1.gnbp) - v(xc1.x1.gnp)) / rst
+let tv = -{$pv}.v(xo1.gnbp) / ({$pv}.v(xo1.gnbp) + rst)
+let iload = (v(xo1.gnbp) - v(xo1.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int1_p2.dat t
@@ -156,8 +158,8 @@ alter @ibap1[acmag] = 1
 ac dec 20 10k 10g
 alter @ibap1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xc1.x1.gpbp) / ({$pv}.v(xc1.x1.gpbp) + rst)
-let iload = (v(xc1.x1.gpbp) - v(xc1.x1.gpp)) / rst
+let tv = -{$pv}.v(xo1.gpbp) / ({$pv}.v(xo1.gpbp) + rst)
+let iload = (v(xo1.gpbp) - v(xo1.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int1_p2.dat t
@@ -260,8 +262,8 @@ alter @iban1[acmag] = 1
 ac dec 20 10k 10g
 alter @iban1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xc1.x1.gnbp) / ({$pv}.v(xc1.x1.gnbp) + rst)
-let iload = (v(xc1.x1.gnbp) - v(xc1.x1.gnp)) / rst
+let tv = -{$pv}.v(xo1.gnbp) / ({$pv}.v(xo1.gnbp) + rst)
+let iload = (v(xo1.gnbp) - v(xo1.gnp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_n_int1_p1.dat t
@@ -274,8 +276,8 @@ alter @ibap1[acmag] = 1
 ac dec 20 10k 10g
 alter @ibap1[acmag] = 0
 let rst = -1 / i(vrr)
-let tv = -{$pv}.v(xc1.x1.gpbp) / ({$pv}.v(xc1.x1.gpbp) + rst)
-let iload = (v(xc1.x1.gpbp) - v(xc1.x1.gpp)) / rst
+let tv = -{$pv}.v(xo1.gpbp) / ({$pv}.v(xo1.gpbp) + rst)
+let iload = (v(xo1.gpbp) - v(xo1.gpp)) / rst
 let ti = -(iload - 1) / iload
 let t = (tv * ti - 1) / (tv + ti + 2)
 wrdata lg_boost_p_int1_p1.dat t

@@ -1,5 +1,6 @@
 model_ota: both integrators' otas in their integrating-phase loads, dc transfer over +-1.2 V differential output
 
+.include ../spice/int1_core.sp
 .include ../spice/integrator2.sp
 
 vdd vdd 0 {vdd}
@@ -21,7 +22,7 @@ ron ons on 50
 roff offs off 50
 
 * int1: int1_core, cs1 bottom plates and cg on vcm
-xdut1 vdd vss sum1p sum1n out1p out1n cmc1 vbcm1 ibn1 ibp1 st1p st1n sb1p sb1n gb1p gb1n sum1p sum1n out1p out1n int1_core
+xdut1 vdd vss sum1p sum1n out1p out1n cmc1 vbcm1 ibn1 ibp1 st1p st1n sb1p sb1n gb1p gb1n int1_core
 xts1p st1p sum1p on off vdd vss tg_ota
 xts1n st1n sum1n on off vdd vss tg_ota
 xtb1p sb1p vcm on off vdd vss tg_in

@@ -37,8 +37,10 @@ vin inpsrc 0 0.9
 rinp inpsrc insp 100
 rinn inpsrc insn 100
 
-* int1 as in the modulator, with vnoise in series with the ota's input on the n side
-xc1 vdd vss s1p s1n y1p y1n cmc1 vbcm1 ibn1 ibp1 st1p st1n sb1p sb1n gb1p gb1n s1p s1nota y1p y1n int1_core
+* int1 as in the modulator, int1_core's two drawn leaves with vnoise between them in series with
+* the ota's input on the n side
+xo1 vdd vss s1nota s1p y1p y1n cmc1 vbcm1 ibn1 ibp1 ota
+xa1 vss s1p s1n y1p y1n st1p st1n sb1p sb1n gb1p gb1n int1_array
 xi1 vdd vss insp insn vrefp vrefn vcm vcmi y2p y2n y1p y1n
 + p1 p1b p1d p1db p2 p2b p2d p2db p2d p2db lo hi s1p s1n st1p st1n sb1p sb1n gb1p gb1n cmc1 vbcm1 integrator1_switches
 vnoise s1n s1nota dc 0 ac 0
@@ -62,7 +64,7 @@ ldc2n d2n s2n 1e15
 xcmp vdd vss y2p y2n lo q qb comparator
 
 * cs1 of one side, read by an ac current probe on its bottom plate
-xcs vdd vss csum csn cso1 cso2 csc csv csibn csibp csum csn csbp csbn csgp csgn csum csn cso1 cso2 int1_core
+xcs vdd vss csum csn cso1 cso2 csc csv csibn csibp csum csn csbp csbn csgp csgn int1_core
 icsn vdd csibn 10u
 icsp csibp 0 10u
 vcsc csc 0 0.75

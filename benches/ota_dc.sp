@@ -1,5 +1,7 @@
 ota_dc: int1's ota, gain over +-0.5 V differential output with the clocked cmfb and with a stand-in cm servo, tail headroom
 
+.include ../spice/int1_core.sp
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -16,7 +18,7 @@ xdn2 ibn2 ibn2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1
 xdp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2
 
 * int1 held in its integrating-phase load: p2 switches on, cs1 on the bench's ramp, cg on vcm
-xdut vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn sump sumn outp outn int1_core
+xdut vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn int1_core
 von ons 0 {vdd}
 voff offs 0 0
 ron ons on 50

@@ -1,4 +1,3 @@
-# drawing procs shared by the layout scripts (um, on the 5 nm grid)
 proc on_grid {v} { expr {round($v * 200.0) / 200.0} }
 proc rect {layer x0 y0 x1 y1} {
   box values [on_grid [expr {min($x0,$x1)}]]um [on_grid [expr {min($y0,$y1)}]]um \

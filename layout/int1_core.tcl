@@ -1,6 +1,3 @@
-# int1_core: the ota and int1_array, drawn with the kit's device generators
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1_core.tcl
-# writes build/layout/int1_core.gds, which holds the three cells
 source [file join [file dirname [info script]] draw.tcl]
 
 # sizes, from design/ota.sch and design/int1_array.sch

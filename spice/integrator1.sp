@@ -1,5 +1,7 @@
 * first integrator: int1_core with its switches, cmfb and the resonator path
 
+.include int1_core.sp
+
 * everything around int1_core: the loop, noise and settle benches place the core beside it, so that
 * they open the loop at the ota's own pins and probe the drawn core's inner nets
 .subckt integrator1_switches vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn
@@ -47,7 +49,7 @@ cw_dacnb dacnb vss 20f
 
 .subckt integrator1 vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn ibn ibp
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
-xcore vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn sump sumn outp outn int1_core
+xcore vdd vss sump sumn outp outn cmc vbcm ibn ibp stp stn sbp sbn gbp gbn int1_core
 xswitch vdd vss inp inn vrefp vrefn vcm vcmi y2p y2n outp outn
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb sump sumn stp stn sbp sbn gbp gbn cmc vbcm integrator1_switches
 .ends integrator1
