@@ -1,14 +1,14 @@
-model_coef: both integrators with clkgen and biasgen, the bit from the bench alternating, for a1, g, a2 and int2's settling
+model_coef: int1 with int2 as its load, clkgen and biasgen, the bit from the bench alternating, for a1, the dac and g
 
 .include ../spice/integrator1.sp
 .include ../spice/integrator2.sp
 
-* settled from start-up by 5 us, then four segments of 16 cycles:
-* a: u = +ua, b: u = -ua (a1); c: y2 = +v2, d: y2 = -v2 (g); int2's input +u2 in a, -u2 in b (a2)
-.param tramp=1u tstart=5u tseg=1.6u ua=0.05 v2=0.3 u2=0.1
+* supply and bias on from the operating point, the states at vcm; settled by 1 us, then four
+* segments of 8 cycles: a: u = +ua, b: u = -ua (a1); c: y2 = +v2, d: y2 = -v2 (g)
+.param tstart=1u tseg=0.8u ua=0.05 v2=0.3
 .param ta={tstart} tb={tstart+tseg} tc={tstart+2*tseg} td={tstart+3*tseg} tend={tstart+4*tseg+0.1u}
 
-vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+vvdd vdd 0 {vdd}
 
 * input: 100 ohm a leg around 0.9 V, steps in the sampling phase's first ns
 vinp srcp 0 pwl(0 0.9 {ta+5n} 0.9 {ta+6n} {0.9+ua/2} {tb+5n} {0.9+ua/2} {tb+6n} {0.9-ua/2} {tc+5n} {0.9-ua/2} {tc+6n} 0.9)
@@ -22,25 +22,16 @@ vy2n y2ns 0 pwl(0 0.9 {tc+5n} 0.9 {tc+6n} {0.9-v2/2} {td+5n} {0.9-v2/2} {td+6n} 
 ry2p y2ps y2p 100
 ry2n y2ns y2n 100
 
-* int2's input: +-u2 in a and b, through 100 ohm
-vx2p x2ps 0 pwl(0 0.9 {ta+5n} 0.9 {ta+6n} {0.9+u2/2} {tb+5n} {0.9+u2/2} {tb+6n} {0.9-u2/2} {tc+5n} {0.9-u2/2} {tc+6n} 0.9)
-vx2n x2ns 0 pwl(0 0.9 {ta+5n} 0.9 {ta+6n} {0.9-u2/2} {tb+5n} {0.9-u2/2} {tb+6n} {0.9+u2/2} {tc+5n} {0.9+u2/2} {tc+6n} 0.9)
-rx2p x2ps x2p 100
-rx2n x2ns x2n 100
-
 vrp refp 0 1.05
 vrn refn 0 0.75
 rrp refp vrefp 10
 rrn refn vrefn 10
 
-* one biasgen for int1 and its load, one for int2 under test: each feeds one ota's bias pins
-iib vdd ibias pwl(0 0 {tramp} 10u)
+* one biasgen for int1 and its load
+iib vdd ibias 10u
 dib ibias vdd dclamp
 .model dclamp d
 rib vdd ibias 50meg
-iib2 vdd ibias2 pwl(0 0 {tramp} 10u)
-dib2 ibias2 vdd dclamp
-rib2 vdd ibias2 50meg
 
 * bit alternating each cycle, changing in the sampling phase as the comparator's does
 vbit bits 0 pulse(0 {vdd} 20n 1n 1n 99n 200n)
@@ -50,10 +41,6 @@ vclk clks 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clks clk 50
 
 xbias vdd 0 ibias vrefp vrefn vcm vcmi ibn1 ibp1 ibn2 ibp2 biasgen
-xbias2 vdd 0 ibias2 vrefp vrefn vcm2 vcmi2 ubn1 ubp1 jbn2 jbp2 biasgen
-* the second biasgen's int1 outputs into diodes, so that its mirrors sit as in the modulator
-xdn1 ubn1 ubn1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1
-xdp1 ubp1 ubp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2
 xclk vdd 0 clk bit p1 p1b p1d p1db p2 p2b p2d p2db strobe dacp dacpb dacn dacnb clkgen
 
 xint1 vdd 0 inp inn vrefp vrefn vcm vcmi y2p y2n y1p y1n ibn1 ibp1
@@ -63,12 +50,10 @@ xint1 vdd 0 inp inn vrefp vrefn vcm vcmi y2p y2n y1p y1n ibn1 ibp1
 xload vdd 0 y1p y1n vrefp vrefn vcm vcmi l2p l2n ibn2 ibp2
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb integrator2
 
-* int2 under test, fed from the bench; its load is the comparator
-xint2 vdd 0 x2p x2n vrefp vrefn vcm2 vcmi2 z2p z2n jbn2 jbp2
-+ p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb integrator2
-xcmp vdd 0 z2p z2n strobe q qb comparator
+* states from vcm: the operating point's open-loop otas would start them anywhere
+.ic v(y1p)=0.9 v(y1n)=0.9 v(l2p)=0.9 v(l2n)=0.9
 
-.save v(y1p) v(y1n) v(z2p) v(z2n) v(p1) v(p2) v(bit) v(srcp) v(srcn) v(y2ps) v(y2ns) v(x2ps) v(x2ns)
+.save v(y1p) v(y1n) v(p1) v(bit) v(srcp) v(srcn) v(y2ps) v(y2ns)
 .option klu
 .tran 0.2n {tend} 0 0.5n
 
@@ -77,13 +62,10 @@ set wr_singlescale
 set wr_vecnames
 run
 let p1 = v(p1)
-let p2 = v(p2)
 let bit = v(bit)
 let y1 = v(y1p) - v(y1n)
-let y2 = v(z2p) - v(z2n)
 let u = v(srcp) - v(srcn)
 let r2 = v(y2ps) - v(y2ns)
-let x2 = v(x2ps) - v(x2ns)
-wrdata model_coef.dat p1 p2 bit y1 y2 u r2 x2
+wrdata model_coef.dat p1 bit y1 u r2
 .endc
 .end

@@ -3,10 +3,11 @@ integrator1 settling: a 0.4 V step in a p2 stretched to 1 us
 .include ../spice/integrator1.sp
 .include ../spice/integrator2.sp
 
-* cycle a (3.0 us) takes y1 to -0.2 V, cycle b (3.1 us) steps it to +0.2 V; b's p2 lasts 1 us
-.param tramp=1u ta=3u tb=3.1u tend=4.25u
+* from the operating point, the states at vcm: cycle a (0.5 us) takes y1 to -0.2 V, cycle b (0.6 us)
+* steps it to +0.2 V; b's p2 lasts 1 us
+.param ta=0.5u tb=0.6u tend=1.75u
 
-vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+vvdd vdd 0 {vdd}
 
 * input: +0.3 V holds y1 while the bit is high, then -0.2 V for a and +0.7 V for b
 vinp srcp 0 pwl(0 1.05 {ta-25n} 1.05 {ta-24n} 0.8 {tb-25n} 0.8 {tb-24n} 1.25)
@@ -19,8 +20,7 @@ vrn refn 0 0.75
 rrp refp vrefp 10
 rrn refn vrefn 10
 
-* the bias reference comes up with the supply: an ideal 10 uA at 0 V supply has nowhere to go
-iib 0 ibias pwl(0 0 {tramp} 10u)
+iib 0 ibias 10u
 
 * bit from the bench: high until b's sampling phase, then low
 vbit bits 0 pwl(0 {vdd} {tb+20n} {vdd} {tb+21n} 0)
@@ -41,6 +41,8 @@ xint1 vdd 0 inp inn vrefp vrefn vcm vcmi vcm vcm y1p y1n ibn1 ibp1
 * int2 as int1's load
 xint2 vdd 0 y1p y1n vrefp vrefn vcm vcmi y2p y2n ibn2 ibp2
 + p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb integrator2
+
+.ic v(y1p)=0.9 v(y1n)=0.9 v(y2p)=0.9 v(y2n)=0.9
 
 .save v(y1p) v(y1n) v(p2)
 * klu: the whole-modulator transient runs about a quarter faster than with sparse

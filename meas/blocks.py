@@ -78,22 +78,36 @@ def regression(deltas, terms, names):
     return dict(zip([*names, "offset"], solution)), residual
 
 
-def coefficients(columns, start):
-    """a1, b1, g, a2, b2 (and residuals) from model_coef's cycles after `start`."""
+def cycle_reads(columns, start, names, least=32):
+    """The bit (+-1) of each cycle after `start`, and the named columns read 1 ns before each end of
+    the sampling phase (one more read than bits); at least `least` reads."""
     time = columns["time"]
     edges, period = cycle_edges(time, columns["p1"])
     edges = edges[edges > start]
-    if len(edges) < 32:
+    if len(edges) < least:
         raise MeasureError(f"only {len(edges)} cycles after {start * 1e6:.2f} us")
     bit = read_bits(time, columns["bit"], edges[:-1], period)
     reads = edges - 1e-9
-    at = {name: np.interp(reads, time, columns[name]) for name in ("y1", "y2", "u", "r2", "x2")}
-    first, residual1 = regression(
-        np.diff(at["y1"]), [at["u"][:-1], -bit, -at["r2"][:-1]], ["a1", "b1", "g"])
-    second, residual2 = regression(np.diff(at["y2"]), [at["x2"][:-1], -bit], ["a2", "b2"])
-    found = {"a1": first["a1"], "b1": first["b1"], "g": first["g"], "a2": second["a2"], "b2": second["b2"],
-             "residual1": residual1, "residual2": residual2, "period": period}
-    return found
+    return bit, {name: np.interp(reads, time, columns[name]) for name in names}, period
+
+
+def int1_coefficients(columns, start):
+    """a1, b1, g and the residual from model_coef's cycles after `start` (columns time, p1, bit, y1, u, r2)."""
+    bit, at, period = cycle_reads(columns, start, ("y1", "u", "r2"))
+    first, residual = regression(np.diff(at["y1"]), [at["u"][:-1], -bit, -at["r2"][:-1]], ["a1", "b1", "g"])
+    return {"a1": first["a1"], "b1": first["b1"], "g": first["g"], "residual1": residual, "period": period}
+
+
+def int2_coefficients(columns, start):
+    """a2, b2 and the residual from model_int2's cycles after `start` (columns time, p1, bit, y2, x2)."""
+    bit, at, period = cycle_reads(columns, start, ("y2", "x2"), least=16)
+    second, residual = regression(np.diff(at["y2"]), [at["x2"][:-1], -bit], ["a2", "b2"])
+    return {"a2": second["a2"], "b2": second["b2"], "residual2": residual, "period": period}
+
+
+def coefficients(columns, start):
+    """a1, b1, g, a2, b2 (and residuals) from one run that holds both integrators' columns."""
+    return {**int1_coefficients(columns, start), **int2_coefficients(columns, start)}
 
 
 def last_outside(time, error, band):

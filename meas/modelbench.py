@@ -12,6 +12,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,14 +22,16 @@ from meas import sndr as spectrum
 from meas.wave import MeasureError, column, figure, log_value, read, run_dir
 
 ROOT = Path(__file__).resolve().parent.parent
+# longest first, so that three runs at a time end together
 BLOCKS = {
     "coef": "benches/model_coef.sp",
     "ota": "benches/model_ota.sp",
-    "settle": "benches/settle.sp",
     "comp": "benches/comp.sp",
+    "settle": "benches/settle.sp",
+    "int2": "benches/model_int2.sp",
     "noise": "benches/noise.sp",
 }
-COEF_START = 5e-6
+COEF_START = 1e-6
 FULL_SCALE = 0.3
 CLOCK = 10e6
 BAND = 78125.0
@@ -38,6 +41,7 @@ DC_START = 5e-6
 SETTLE_CYCLES = 50
 WARMUP = 16
 HELD = 128
+NOISE_SEEDS = 4
 
 
 def int2_dynamics(columns, start, least=0.04):
@@ -52,7 +56,7 @@ def int2_dynamics(columns, start, least=0.04):
             slopes.append(slope)
             taus.append(tau)
     if len(taus) < 8:
-        raise MeasureError(f"model_coef: only {len(taus)} steps of int2 over {least * 1e3:.0f} mV")
+        raise MeasureError(f"model_int2: only {len(taus)} steps of int2 over {least * 1e3:.0f} mV")
     return max(slopes), float(np.median(taus))
 
 
@@ -67,9 +71,12 @@ def characterise(folder, temp, jobs=None):
 
     coef_file = folder / "coef" / "model_coef.dat"
     coef = read(coef_file)
-    coef = {name: column(coef, name, coef_file) for name in ("time", "p1", "p2", "bit", "y1", "y2", "u", "r2", "x2")}
-    found = blocks.coefficients(coef, COEF_START)
-    slew2, tau2 = int2_dynamics(coef, COEF_START)
+    coef = {name: column(coef, name, coef_file) for name in ("time", "p1", "bit", "y1", "u", "r2")}
+    int2_file = folder / "int2" / "model_int2.dat"
+    int2 = read(int2_file)
+    int2 = {name: column(int2, name, int2_file) for name in ("time", "p1", "p2", "bit", "y2", "x2")}
+    found = {**blocks.int1_coefficients(coef, COEF_START), **blocks.int2_coefficients(int2, COEF_START)}
+    slew2, tau2 = int2_dynamics(int2, COEF_START)
 
     settle_file = folder / "settle" / "settle.dat"
     data = read(settle_file)
@@ -99,12 +106,12 @@ def characterise(folder, temp, jobs=None):
     sources = {
         "fullscale_v": "model_coef: the first integrator's dac coefficient over a1",
         "a1": "model_coef: regression of int1's change of state on the input",
-        "a2": "model_coef: regression of int2's change of state on its input",
+        "a2": "model_int2: regression of int2's change of state on its input",
         "g": "model_coef: regression of int1's change of state on y2, sign included (+ is -g y2)",
         "tau1_s": "settle: tail of the 0.4 V step, from its last exits from 10% and 0.1%",
         "slew1_vps": "settle: largest slope of the 0.4 V step",
-        "tau2_s": "model_coef: median tail of int2's steps over 40 mV, from their last exits from 10% and 0.1%",
-        "slew2_vps": "model_coef: largest slope of int2's steps (up to 0.1 V)",
+        "tau2_s": "model_int2: median tail of int2's steps over 40 mV, from their last exits from 10% and 0.1%",
+        "slew2_vps": "model_int2: largest slope of int2's steps (up to 0.1 V)",
         "t_int_s": "settle: the integrating phase's length",
         "comp_offset_v": "comp: midpoint of the slow ramp's up and down flips",
         "comp_hysteresis_v": "comp: the ramp's up less its down flip",
@@ -116,7 +123,7 @@ def characterise(folder, temp, jobs=None):
     return parameters, (table1, table2), sources, extra
 
 
-def write_parameters(folder, parameters, tables, seed):
+def write_parameters(folder, parameters, tables, seed, name="model"):
     paths = []
     for index, table in enumerate(tables, 1):
         path = folder / f"transfer{index}.tbl"
@@ -125,18 +132,31 @@ def write_parameters(folder, parameters, tables, seed):
     lines = [f"{name} {value:.9e}" for name, value in parameters.items()]
     lines += [f"transfer{index} {path}" for index, path in enumerate(paths, 1)]
     lines.append(f"seed {seed}")
-    path = folder / "model.params"
+    path = folder / f"{name}.params"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def simulate(folder, params, name):
-    """Runs the model on folder/name.in, one input a cycle; returns (d as +-1, y1, y2) a cycle."""
+def noise_seeds(seed, count=NOISE_SEEDS):
+    """The model's fixed noise seeds for the sign-off's seed: 1-4 for seed 1, 5-8 for seed 2."""
+    if seed < 1:
+        raise MeasureError(f"seed {seed}: the sign-off's seeds start at 1")
+    return [count * (seed - 1) + index for index in range(1, count + 1)]
+
+
+def compile_model(folder):
     binary = folder / "caelum_tb"
     if not binary.is_file():
         subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/caelum_model.sv"),
                         str(ROOT / "model/caelum_tb.sv")], check=True)
-    source, out = folder / f"{name}.in", folder / f"{name}.out"
+    return binary
+
+
+def simulate(folder, params, name, source=None):
+    """Runs the model on folder/source.in (source defaults to name), one input a cycle, into
+    folder/name.out; returns (d as +-1, y1, y2) a cycle."""
+    binary = compile_model(folder)
+    source, out = folder / f"{source or name}.in", folder / f"{name}.out"
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+input={source}", f"+out={out}"],
                             capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -173,10 +193,27 @@ def report(parameters, tables, sources, extra):
         figure(f"gain{index}_db", 20 * np.log10(table[np.argmin(np.abs(table[:, 0])), 1]))
 
 
-def model_bench(folder, params):
+def seeded_sndr(folder, seeded, workers=3):
+    """SNDR of the -6 dBFS tone on each of `seeded` (parameter files alike but for the noise seed),
+    in their order; the records run side by side."""
     spectrum.tone_input(folder / "tone6.in", -6.0, TONE_BIN)
-    bits, _, _ = simulate(folder, params, "tone6")
-    figure("sndr_db", spectrum.sndr(bits[spectrum.SKIP:], CLOCK, BAND, TONE_BIN))
+    compile_model(folder)
+
+    def one(item):
+        index, params = item
+        bits, _, _ = simulate(folder, params, f"tone6_seed{index}", "tone6")
+        return spectrum.sndr(bits[spectrum.SKIP:], CLOCK, BAND, TONE_BIN)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, enumerate(seeded, 1)))
+
+
+def model_bench(folder, params, seeded):
+    """seeded: one parameter file for each noise seed, the same but for its seed."""
+    found = seeded_sndr(folder, seeded)
+    for index, value in enumerate(found, 1):
+        figure(f"sndr_seed{index}_db", value)
+    figure("sndr_db", min(found))
     spectrum.tone_input(folder / "tone3.in", -3.0, TONE_BIN)
     _, y1, y2 = simulate(folder, params, "tone3")
     figure("peak_state_v", spectrum.peak_state(y1, y2))
@@ -261,13 +298,15 @@ def main(argv=None):
         temp = os.environ.get("SIGNOFF_TEMP")
         if temp is None:
             raise MeasureError("SIGNOFF_TEMP is not set: run this as a command bench")
-        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        seeds = noise_seeds(int(os.environ.get("SIGNOFF_SEED") or 1))
         jobs = {"dc": "benches/dc.sp"} if args.bench == "agree" else {}
         parameters, tables, sources, extra = characterise(folder / "blocks", float(temp), jobs)
         report(parameters, tables, sources, extra)
-        params = write_parameters(folder, parameters, tables, seed)
+        params = write_parameters(folder, parameters, tables, seeds[0])
         if args.bench == "model":
-            model_bench(folder, params)
+            seeded = [write_parameters(folder, parameters, tables, seed, f"model_seed{index}")
+                      for index, seed in enumerate(seeds, 1)]
+            model_bench(folder, params, seeded)
         elif args.bench == "sweep":
             sweep_bench(folder, params)
         else:

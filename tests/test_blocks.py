@@ -117,6 +117,38 @@ def test_coefficients_need_the_terms_apart():
         blocks.coefficients(columns, 5e-6)
 
 
+def test_each_integrator_from_its_own_run():
+    int1 = coefficient_run(a1=0.38, g=-2.6e-3)
+    for name in ("y2", "x2", "p2"):
+        del int1[name]
+    found = blocks.int1_coefficients(int1, 5e-6)
+    assert set(found) >= {"a1", "b1", "g", "residual1"}
+    assert "a2" not in found
+    assert found["a1"] == pytest.approx(0.38, rel=1e-6)
+    assert found["g"] == pytest.approx(-2.6e-3, rel=1e-4)
+    int2 = coefficient_run(a2=0.24, b2=0.08, cycles=32)
+    half = int2["time"] < 5e-6 + 16 * PERIOD
+    int2 = {name: values[half] for name, values in int2.items() if name not in ("y1", "u", "r2")}
+    found = blocks.int2_coefficients(int2, 5e-6)
+    assert found["a2"] == pytest.approx(0.24, rel=1e-6)
+    assert found["b2"] == pytest.approx(0.08, rel=1e-6)
+    assert "a1" not in found
+
+
+def test_int2_needs_its_input_to_move():
+    int2 = coefficient_run(cycles=64)
+    int2["x2"] = np.zeros_like(int2["x2"])
+    with pytest.raises(MeasureError):
+        blocks.int2_coefficients(int2, 5e-6)
+
+
+def test_a_run_too_short_for_the_fit_fails():
+    with pytest.raises(MeasureError):
+        blocks.int1_coefficients(coefficient_run(cycles=28), 5e-6)
+    with pytest.raises(MeasureError):
+        blocks.int2_coefficients(coefficient_run(cycles=12), 5e-6)
+
+
 def step(tau=3e-9, slew=20e6, size=0.4, delay=1e-9, length=48e-9):
     """A slew-then-exponential step from 0 to `size`: the slope is `slew` until the error is slew * tau."""
     time = np.linspace(0, length, 4801)

@@ -65,3 +65,41 @@ def test_recovery_counts_to_the_last_cycle_outside_the_range(order):
 def test_the_bench_needs_the_sign_off_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert modelbench.main(["model"]) == 1
+
+
+def test_noise_seeds_are_fixed_and_apart_for_each_sign_off_seed():
+    assert modelbench.noise_seeds(1) == [1, 2, 3, 4]
+    assert modelbench.noise_seeds(2) == [5, 6, 7, 8]
+    assert modelbench.noise_seeds(3, count=2) == [5, 6]
+    with pytest.raises(MeasureError):
+        modelbench.noise_seeds(0)
+
+
+@pytest.mark.parametrize("found", [[72.4, 71.1, 72.9, 71.8], [71.8, 72.9, 71.1, 72.4]])
+def test_the_sndr_row_takes_the_least_seed(monkeypatch, capsys, tmp_path, found):
+    monkeypatch.setattr(modelbench, "seeded_sndr", lambda folder, seeded: list(found))
+    params = modelbench.write_parameters(tmp_path, parameters(), tables(), 1)
+    modelbench.model_bench(tmp_path, params, [params] * 4)
+    lines = capsys.readouterr().out.splitlines()
+    assert "sndr_db = 71.1" in lines
+    for index, value in enumerate(found, 1):
+        assert f"sndr_seed{index}_db = {value:.4g}" in lines
+
+
+def test_seeded_records_differ_by_their_noise_only(tmp_path):
+    seeded = [modelbench.write_parameters(tmp_path, parameters(noise_inband_vrms=40e-6), tables(), seed, f"s{seed}")
+              for seed in (1, 2, 1)]
+    found = modelbench.seeded_sndr(tmp_path, seeded)
+    assert len(found) == 3
+    assert found[0] == found[2]
+    assert found[0] != found[1]
+    assert all(60 < value < 75 for value in found)
+    quiet = modelbench.write_parameters(tmp_path, parameters(noise_inband_vrms=0.0), tables(), 1, "quiet")
+    assert modelbench.seeded_sndr(tmp_path, [quiet])[0] > max(found) + 1
+
+
+def test_a_failed_seed_fails_the_bench(tmp_path):
+    good = modelbench.write_parameters(tmp_path, parameters(), tables(), 1, "good")
+    bad = modelbench.write_parameters(tmp_path, parameters(tau1_s=-1.0), tables(), 2, "bad")
+    with pytest.raises(MeasureError):
+        modelbench.seeded_sndr(tmp_path, [good, bad])
