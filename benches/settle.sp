@@ -3,9 +3,9 @@ integrator1 settling: a 0.4 V step in a p2 stretched to 1 us
 .include ../spice/integrator1.sp
 .include ../spice/integrator2.sp
 
-* from the operating point, the states at vcm: cycle a (0.5 us) takes y1 to -0.2 V, cycle b (0.6 us)
-* steps it to +0.2 V; b's p2 lasts 1 us
-.param ta=0.5u tb=0.6u tend=1.75u
+* from the operating point, the states at vcm, settled by 1 us (0.5 us left 0.2 mV a cycle of drift
+* at ss_hot): cycle a (1.0 us) takes y1 to -0.2 V, cycle b (1.1 us) steps it to +0.2 V; b's p2 lasts 1 us
+.param ta=1u tb=1.1u tend=2.25u
 
 vvdd vdd 0 {vdd}
 

@@ -193,9 +193,9 @@ def report(parameters, tables, sources, extra):
         figure(f"gain{index}_db", 20 * np.log10(table[np.argmin(np.abs(table[:, 0])), 1]))
 
 
-def seeded_sndr(folder, seeded, workers=3):
+def seeded_sndr(folder, seeded, pool=None):
     """SNDR of the -6 dBFS tone on each of `seeded` (parameter files alike but for the noise seed),
-    in their order; the records run side by side."""
+    in their order; the records run side by side, in `pool` if given."""
     spectrum.tone_input(folder / "tone6.in", -6.0, TONE_BIN)
     compile_model(folder)
 
@@ -204,18 +204,23 @@ def seeded_sndr(folder, seeded, workers=3):
         bits, _, _ = simulate(folder, params, f"tone6_seed{index}", "tone6")
         return spectrum.sndr(bits[spectrum.SKIP:], CLOCK, BAND, TONE_BIN)
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, enumerate(seeded, 1)))
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=3) as own:
+            return list(own.map(one, enumerate(seeded, 1)))
+    return list(pool.map(one, enumerate(seeded, 1)))
 
 
 def model_bench(folder, params, seeded):
     """seeded: one parameter file for each noise seed, the same but for its seed."""
-    found = seeded_sndr(folder, seeded)
+    spectrum.tone_input(folder / "tone3.in", -3.0, TONE_BIN)
+    compile_model(folder)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        peak = pool.submit(simulate, folder, params, "tone3")
+        found = seeded_sndr(folder, seeded, pool)
+        _, y1, y2 = peak.result()
     for index, value in enumerate(found, 1):
         figure(f"sndr_seed{index}_db", value)
     figure("sndr_db", min(found))
-    spectrum.tone_input(folder / "tone3.in", -3.0, TONE_BIN)
-    _, y1, y2 = simulate(folder, params, "tone3")
     figure("peak_state_v", spectrum.peak_state(y1, y2))
     figure("peak_y1_v", np.max(np.abs(y1)))
     figure("peak_y2_v", np.max(np.abs(y2)))

@@ -77,7 +77,7 @@ def test_noise_seeds_are_fixed_and_apart_for_each_sign_off_seed():
 
 @pytest.mark.parametrize("found", [[72.4, 71.1, 72.9, 71.8], [71.8, 72.9, 71.1, 72.4]])
 def test_the_sndr_row_takes_the_least_seed(monkeypatch, capsys, tmp_path, found):
-    monkeypatch.setattr(modelbench, "seeded_sndr", lambda folder, seeded: list(found))
+    monkeypatch.setattr(modelbench, "seeded_sndr", lambda folder, seeded, pool=None: list(found))
     params = modelbench.write_parameters(tmp_path, parameters(), tables(), 1)
     modelbench.model_bench(tmp_path, params, [params] * 4)
     lines = capsys.readouterr().out.splitlines()
