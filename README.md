@@ -35,9 +35,11 @@ because `bit` is a SystemVerilog keyword.
 A real-number SystemVerilog model of the loop (`model/caelum_model.sv`, run in Icarus) carries
 each corner's figures into the SNDR and stability rows. The model bench simulates the blocks at that
 corner through the sign-off's own header and netlist (the OTAs' transfer over +-1.3 V, the
-coefficients a1, g and a2 from a short run of both integrators, settling, the comparator and the
-noise estimate), writes every parameter with the run it came from, and runs the model; nothing is
-typed in. The agree bench runs the same blocks and the transistor dc deck side by side.
+coefficients a1 and g from a short run of int1 with its load and a2 from one of int2 with the
+comparator, both started from their operating point, settling, the comparator and the noise
+estimate), writes every parameter with the run it came from, and runs the model; nothing is typed
+in. The SNDR row is the least of four records with fixed noise seeds (1-4), each printed. The agree
+bench runs the same blocks and the transistor dc deck side by side, three runs at a time.
 
 The first integrator's core (int1_core: its OTA with Cs1, Cf1 and Cg in a common-centroid MIM array
 with a dummy ring) is drawn in Magic by `layout/int1_core.tcl`; its extracted netlist (capacitance
@@ -55,15 +57,15 @@ only) is what every modulator bench simulates, in both integrators for the OTA.
 | int2 phase margin, worst phase | >= 60 deg | 81.2 | 81.9 | 82.0 | 80.7 | loop, extracted OTA |
 | gain-booster loops, least phase margin | >= 45 deg | 58.3 | 59.5 | 58.3 | 59.2 | loop, extracted |
 | CM loops, least phase margin | >= 45 deg | 56.2 | 69.6 | 73.9 | 52.6 | loop, extracted |
-| int1 settling to 0.05% of 0.4 V | <= 35 ns | 28.1 | 30.7 | 33.3 | 25.6 | settle, extracted |
+| int1 settling to 0.05% of 0.4 V | <= 35 ns | 28.1 | 30.5 | 33.4 | 25.7 | settle from its operating point, extracted (model runs) |
 | input noise, 10 Hz-78.125 kHz (estimate) | <= 25 uV (15 own) | 10.46 | 8.73 | 11.66 | 12.88 | noise, extracted |
 | start-up to both CMs within 20 mV | <= 5 us | 2.35 | 3.60 | 2.65 | 1.85 | startup, extracted |
 | +-150 mV recovered, worst error | <= 1 % FS | 0.070 | 0.093 | 0.073 | 0.059 | dc, extracted |
 | supply power | <= 4.5 mW at tt | 3.83 | 3.42 | 3.62 | 4.25 | dc, extracted |
 | same, 5 mismatch samples at tt | <= 1 % FS | 0.229-0.554 | | | | dc, extracted |
 | comparator offset, sigma of 20 samples | reported | 2.19 mV | | | | comp, schematic |
-| SNDR at -6 dBFS over 78.125 kHz | >= 70 dB | 71.53 | 72.49 | 71.92 | 72.56 | model, parameters from extracted block runs |
-| largest integrator state at -3 dBFS | <= 0.5 V | 0.374 | 0.373 | 0.373 | 0.380 | model |
+| SNDR at -6 dBFS over 78.125 kHz, least of four noise seeds | >= 70 dB | 71.88 | 72.14 | 70.89 | 71.56 | model, parameters from extracted block runs |
+| largest integrator state at -3 dBFS | <= 0.5 V | 0.373 | 0.373 | 0.368 | 0.375 | model |
 | model against transistors, +-150 mV recovered | <= 1 % FS | 0.026 | 0.049 | 0.021 | 0.019 | agree: model and dc, extracted |
 | decimator bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | decim, RTL in Icarus |
 | decimator setup, hold slack (slow and fast, 5% derate) | >= 0 ns | 78.99, 0.155 | | | | flow, routed sky130hd |
@@ -78,7 +80,9 @@ ff. "Extracted" rows simulate int1_core and the OTA from the drawn layout, extra
 are their schematics with junction areas and estimated wire loads. The model rows come from the
 real-number model, whose parameters the model bench measures on those netlists at the same corner.
 The SNDR tone is 8.09 kHz (bin 53 of 2^16 points); one record's SNDR carries about +-0.5 dB of its
-own (datasheet). FoM = SNDR + 10 log10(78.125 kHz / 3.83 mW) is 144.6 dB at tt. The crossings of the specification's ranges (`make crossings`), the DC transfer sweep
+own (datasheet), so the row takes the least of four records with fixed noise seeds (their spread is
+0.4-1.8 dB a corner). The model rows are from `signoff sim signoff/caelum.toml model --corner C -j 1`
+at each corner (2026-12-24, 06:09-06:27 UTC, block runs from the operating point). FoM = SNDR + 10 log10(78.125 kHz / 3.83 mW) is 145.0 dB at tt. The crossings of the specification's ranges (`make crossings`), the DC transfer sweep
 (`make dc-sweep`) and the model's SNDR against level and frequency (`make model-sweep`) are recorded
 in the datasheet.
 
@@ -87,9 +91,14 @@ cores, with nothing else running. Its `signoff run signoff/caelum.toml` spec gro
 its faults 503 s; `signoff/int1_core.toml` (DRC, LVS, extraction, core_gain and the layout fault)
 under 2 minutes. The 30-minute aim is not met: the model bench (block runs of three threads, then
 the model) took 705-747 s a corner and the agree bench 603-829 s, with up to 20 runs on the 8
-cores, and the resonator fault runs the model bench again at the four corners. The model bench
-alone at tt takes 4.6-5.8 minutes (model_coef, 11.5 us of both integrators, is its longest block
-run; the model's two 2^16-point records take about 3 s each in Icarus). The flow bench took 163 s in
+cores, and the resonator fault runs the model bench again at the four corners. Since then the
+model's block runs start from their operating point with short records, and int2 has a run of its
+own (design notes 59-60): on a machine shared with 7-9 other runs, `time signoff sim
+signoff/caelum.toml model --corner C -j 1` went from 13m20s to 3m49s at tt and from 13m22s to
+3m54s at ss_hot, and the agree bench took 20m16s at tt, 24 s more than its dc deck (19m52s there);
+the same commands have not been timed on an idle machine or in `.ci/run` yet. The model's five
+2^16-point records (four noise seeds and the -3 dBFS tone) take about 3 s each in Icarus, three at
+a time. The flow bench took 163 s in
 that run (127 s alone, 2 cores) and the decim bench 6 s. The dc deck took 277-304 s a corner.
 Drawing and extracting int1_core (`make layout extracted`) takes about 8 s.
 

@@ -55,7 +55,7 @@ Where each figure comes from:
 | int2 phase margin, worst phase (deg) | 81.2 | 81.9 | 82.0 | 80.7 | >= 60 | 20.7 | extracted OTA, int2 schematic |
 | gain-booster loops, least phase margin (deg) | 58.3 | 59.5 | 58.3 | 59.2 | >= 45 | 13.3 | extracted |
 | CM loops, least phase margin (deg) | 56.2 | 69.6 | 73.9 | 52.6 | >= 45 | 7.6 | extracted |
-| int1 settling to 0.05% of a 0.4 V step (ns) | 28.1 | 30.7 | 33.3 | 25.6 | <= 35 | 1.7 | extracted |
+| int1 settling to 0.05% of a 0.4 V step (ns) | 28.1 | 30.5 | 33.4 | 25.7 | <= 35 | 1.6 | extracted, settle deck from its operating point (design notes 59-60; the model bench's settle runs) |
 | input noise, 10 Hz-78.125 kHz (uV rms, estimate; rows 25 and 15) | 10.46 | 8.73 | 11.66 | 12.88 | <= 15 | 2.12 | extracted |
 | start-up after the supply ramp (us) | 2.35 | 3.60 | 2.65 | 1.85 | <= 5 | 1.40 | extracted |
 | start-up, clock held low 10 us: from its first edge (us) | 1.25 | 1.50 | 1.30 | 1.00 | <= 1.6 | 0.10 | extracted |
@@ -97,7 +97,11 @@ OTA input offset (core_dc, int1_core alone, 30 mismatch samples at tt, extracted
 Figures in this section, in the reference and input currents and in the decimator section are from
 `.ci/run` on a clean clone (2026-12-24, 00:30-01:17 UTC, commit c0660db; run folders under
 `build/signoff/caelum/spec/model`, `agree`, `dc`, `decim` and `flow`), except the SNDR sweeps
-(`make model-sweep`, below).
+(`make model-sweep`, below) and the model's parameters and rows, which are from the block runs
+started from their operating point (design notes 59-60): `signoff sim signoff/caelum.toml model
+--corner C -j 1` at each corner and `... agree` at tt and ss_hot (2026-12-24, 06:09-07:00 UTC;
+`build/c_model_C`, `build/c_agree_C`). The agreement at ss_cold and ff_hot is still the CI run's,
+on the earlier block runs.
 
 The model (`model/caelum_model.sv`, real numbers in Icarus) runs the loop's difference equations one
 clock at a time: y1 += a1 (u - d FS) - g y2 and y2 += a2 (y1 - d FS), with d the comparator's
@@ -110,16 +114,16 @@ the sign-off's header and netlist (int1_core and the OTA extracted, the other ce
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | block run |
 |---|---|---|---|---|---|
-| a1 | 0.39986 | 0.39990 | 0.39985 | 0.39981 | model_coef: regression of int1's change of state |
-| g (+ is the designed -g y2) | 2.521e-03 | 2.618e-03 | 2.618e-03 | 2.427e-03 | model_coef, y2 driven +-0.3 V |
-| a2 | 0.24995 | 0.25005 | 0.25005 | 0.24991 | model_coef |
-| full scale, int1's DAC over a1 (mV) | 299.86 | 299.84 | 299.89 | 299.86 | model_coef |
+| a1 | 0.39994 | 0.39992 | 0.40050 | 0.40042 | model_coef: regression of int1's change of state |
+| g (+ is the designed -g y2) | 2.520e-03 | 2.618e-03 | 2.619e-03 | 2.427e-03 | model_coef, y2 driven +-0.3 V |
+| a2 | 0.25011 | 0.25011 | 0.25006 | 0.24989 | model_int2: int2 with the comparator |
+| full scale, int1's DAC over a1 (mV) | 299.86 | 299.88 | 299.44 | 299.46 | model_coef |
 | OTA gain at 0 V, int1 / int2 (dB) | 90.5 / 91.7 | 87.6 / 90.2 | 87.9 / 89.2 | 86.2 / 85.8 | model_ota, dc fixture and ac |
 | saturation of y1, low / high (V) | -1.263 / 1.263 | -1.253 / 1.253 | -1.173 / 1.173 | -1.230 / 1.230 | model_ota, target +-1.3 V |
 | saturation of y2, low / high (V) | -1.294 / 1.294 | -1.283 / 1.283 | -1.233 / 1.233 | -1.278 / 1.278 | model_ota |
-| int1 time constant (ns) / slew (V/us) | 3.14 / 69 | 3.28 / 56 | 2.57 / 57 | 2.79 / 79 | settle, 0.4 V step |
-| int2 time constant (ns) / slew (V/us) | 4.34 / 17 | 4.04 / 17 | 5.20 / 13 | 4.93 / 15 | model_coef, steps up to 0.1 V |
-| integrating time (ns) | 47.5 | 46.5 | 46.9 | 47.7 | settle |
+| int1 time constant (ns) / slew (V/us) | 3.15 / 69 | 3.24 / 58 | 2.54 / 56 | 2.83 / 78 | settle, 0.4 V step |
+| int2 time constant (ns) / slew (V/us) | 4.35 / 17 | 4.01 / 17 | 5.23 / 13 | 4.95 / 15 | model_int2, steps up to 0.1 V |
+| integrating time (ns) | 47.5 | 46.5 | 46.9 | 47.8 | settle |
 | comparator offset / hysteresis (mV) | 0.046 / 0.183 | 0.052 / 0.184 | 0.051 / 0.184 | 0.045 / 0.183 | comp, no mismatch |
 | input noise in band (uV rms, estimate) | 10.47 | 8.75 | 11.67 | 12.87 | noise |
 
@@ -132,11 +136,12 @@ ota_dc bench compares the two over +-0.5 V.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | least margin |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 8.09 kHz (bin 53 of 2^16), to 78.125 kHz (dB) | 71.53 | 72.49 | 71.92 | 72.56 | >= 70 (76 stretch) | 1.53 |
-| largest integrator state at -3 dBFS (V) | 0.374 | 0.373 | 0.373 | 0.380 | <= 0.5 | 0.120 |
-| of which y2 (V) | 0.144 | 0.145 | 0.144 | 0.150 | | |
+| SNDR at -6 dBFS, 8.09 kHz (bin 53 of 2^16), to 78.125 kHz (dB), least of four seeds | 71.88 | 72.14 | 70.89 | 71.56 | >= 70 (76 stretch) | 0.89 |
+| same, seeds 1 / 2 / 3 / 4 (dB) | 72.48 / 72.07 / 71.88 / 72.39 | 72.14 / 72.53 / 72.70 / 72.15 | 72.44 / 72.41 / 70.89 / 72.70 | 71.95 / 71.94 / 71.56 / 71.76 | | |
+| largest integrator state at -3 dBFS (V) | 0.373 | 0.373 | 0.368 | 0.375 | <= 0.5 | 0.125 |
+| of which y2 (V) | 0.143 | 0.144 | 0.139 | 0.146 | | |
 | model against transistors, +-150 mV recovered (% FS) | 0.026 | 0.049 | 0.021 | 0.019 | <= 1 | 0.951 |
-| FoM = SNDR + 10 log10(78.125 kHz / power) (dB), power from the dc run | 144.6 | | | | | |
+| FoM = SNDR + 10 log10(78.125 kHz / power) (dB), power from the dc run | 145.0 | | | | | |
 
 The SNDR is taken over 2^16 points after 2048 settling cycles, with a Hann window, the tone's bin
 +-3 as signal and bins 0-2 left out. The agreement runs the dc deck on transistors and the model on
@@ -246,7 +251,7 @@ cycles) after a late clock starts, before taking the bit stream.
 | int2 CM loop phase margin in p1 / p2 (deg) | 82.7 / 66.3 | 84.2 / 70.4 | 87.0 / 81.0 | 81.4 / 65.3 | 45 |
 | int1 closed-loop bandwidth in the noise bench (MHz) | 65.6 | 57.3 | 46.3 | 66.4 | |
 | Cs1 as extracted, a side (pF) | 4.14 | 4.64 | 4.63 | 3.66 | |
-| int1 settling, 0.05% of a 0.4 V step (ns) | 28.1 | 30.7 | 33.3 | 25.6 | 35 |
+| int1 settling, 0.05% of a 0.4 V step (ns) | 28.1 | 30.5 | 33.4 | 25.7 | 35 |
 | settling step (mV) | 399.9 | 399.9 | 399.9 | 399.9 | 390-410 |
 
 ## Comparator

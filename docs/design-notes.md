@@ -369,3 +369,42 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    from -1.25 to -2.34 mV (the keeper's nA nodes load on it), so it was not kept. Not mended: the
    cmfb row has no figure at that crossing. The modulator itself starts there from its supply ramp
    (start-up 3.60 us, late clock 1.35 us in the crossings table).
+59. **The model and agree benches took 705-829 s a corner, over half of the sign-off's 47-55
+   minutes** (`.ci/run`, commit c0660db; `signoff sim signoff/caelum.toml model --corner tt -j 1`
+   took 13m20s at tt and 13m22s at ss_hot on a shared machine, 2026-12-24 04:52-05:24 UTC). The
+   coefficient run came up from a supply ramp and ran 5 us of start-up and 6.5 us of both
+   integrators with int1's load, one thread; the settle run had 3 us of start-up at a 0.2 ns step.
+   Neither row reads the start-up. Fix: the block runs start from their operating point with the
+   supply and bias already on and the integrator outputs at vcm (`.ic`, since the otas' inputs float
+   at dc and leave the outputs anywhere), settle 1 us, and read records of 8 cycles a segment;
+   int2 runs alone with the comparator (model_int2.sp, two segments), so that the decks run side by
+   side, longest first, three at a time. Parameters, present (old benches) against new, model bench:
+
+   | parameter | tt old | tt new | ss_hot old | ss_hot new |
+   |---|---|---|---|---|
+   | a1 | 0.39986 | 0.39994 | 0.39985 | 0.40050 |
+   | g | 2.5209e-3 | 2.5204e-3 | 2.6176e-3 | 2.6187e-3 |
+   | full scale (mV) | 299.86 | 299.86 | 299.89 | 299.44 |
+   | a2 / b2 over a2 (mV) | 0.24995 / 299.97 | 0.25011 / 299.75 | 0.25005 / 299.83 | 0.25006 / 299.93 |
+   | tau1 (ns) / slew1 (V/us) | 3.144 / 69.05 | 3.149 / 69.14 | 2.568 / 57.16 | 2.538 / 55.64 |
+   | tau2 (ns) / slew2 (V/us) | 4.337 / 16.97 | 4.350 / 17.08 | 5.201 / 13.19 | 5.227 / 13.49 |
+   | t_int (ns) | 47.47 | 47.46 | 46.87 | 46.89 |
+
+   The otas' transfer, the comparator and the noise are the same runs and did not move. a1 moves by
+   at most 0.16% (ss_hot): the states now swing about 0 V rather than from where the start-up left
+   them (+0.1 V), and the shorter segments reach 0.16 V rather than 0.32 V. Times on the same
+   machine, under the same load (7-9 runs on its 8 cores): model 3m49s at tt and 3m54s at ss_hot;
+   agree 20m16s at tt, of which the untouched dc deck took 19m52s and the blocks ended 13 minutes
+   before it. The 200 s aim for the model bench is not met under that load: its six decks are about
+   9 minutes of one-thread work (coefficient run 145 s, settle 117 s, ota 102 s, int2 73 s,
+   comparator 72 s, noise 38 s at tt), so three threads take at least 3 minutes there, and the
+   five model records (four seeds and the -3 dBFS tone) 12-25 s more.
+60. **A 0.5 us settle from the operating point was too short at ss_hot** (model bench at ss_hot,
+   first cut): y1 still crept by 0.2 mV a cycle while held, so the settle run's tau1 read 3.77 ns
+   against 2.57 and its t_settle 35.16 ns against the row's 35 (33.3 with the supply ramp); in the
+   coefficient run the first cycles' residuals reached 0.12 mV and a1 read 0.40094 (+0.27%).
+   Fix: both settle 1 us before their first segment (t_settle 33.35 ns, tau1 2.54 ns, a1 0.40050;
+   1.5 us gave 33.95 ns, so the settle figure itself carries about +-0.3 ns with the start). The
+   settle row at the four corners, from the model bench's settle runs: 28.09, 30.45, 33.35 and
+   25.73 ns (tt, ss_cold, ss_hot, ff_hot); the crossings' settling figures are still from the
+   supply-ramp deck and were not rerun.
