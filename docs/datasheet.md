@@ -144,7 +144,9 @@ ota_dc bench compares the two over +-0.5 V.
 | FoM = SNDR + 10 log10(78.125 kHz / power) (dB), power from the dc run | 145.0 | | | | | |
 
 The SNDR is taken over 2^16 points after 2048 settling cycles, with a Hann window, the tone's bin
-+-3 as signal and bins 0-2 left out. The agreement runs the dc deck on transistors and the model on
++-3 as signal and bins 0-2 left out. The row takes the least of four records that differ only in the
+model's noise seed (1-4 for the sign-off's seed 1), each printed as model.sndr_seedN_db, since one
+record's SNDR carries about +-0.5 dB of its own. The agreement runs the dc deck on transistors and the model on
 the same inputs (16 warm-up and 128 held cycles at +150 mV, then at -150 mV), and recovers both by
 the specification's definition:
 
