@@ -66,7 +66,7 @@ only) is what every modulator bench simulates, in both integrators for the OTA.
 | comparator offset, sigma of 20 samples | reported | 2.19 mV | | | | comp, schematic |
 | SNDR at -6 dBFS over 78.125 kHz, least of four noise seeds | >= 70 dB | 71.88 | 72.14 | 70.89 | 71.56 | model, parameters from extracted block runs |
 | largest integrator state at -3 dBFS | <= 0.5 V | 0.373 | 0.373 | 0.368 | 0.375 | model |
-| model against transistors, +-150 mV recovered | <= 1 % FS | 0.026 | 0.049 | 0.021 | 0.019 | agree: model and dc, extracted |
+| model against transistors, +-150 mV recovered | <= 1 % FS | 0.025 | 0.049 | 0.106 | 0.019 | agree: model and dc, extracted (ss_cold, ff_hot: CI run, earlier block runs) |
 | decimator bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | decim, RTL in Icarus |
 | decimator setup, hold slack (slow and fast, 5% derate) | >= 0 ns | 78.99, 0.155 | | | | flow, routed sky130hd |
 | decimator routing, antenna and unrouted violations | 0 | 0 | | | | flow |
@@ -82,7 +82,7 @@ real-number model, whose parameters the model bench measures on those netlists a
 The SNDR tone is 8.09 kHz (bin 53 of 2^16 points); one record's SNDR carries about +-0.5 dB of its
 own (datasheet), so the row takes the least of four records with fixed noise seeds (their spread is
 0.4-1.8 dB a corner). The model rows are from `signoff sim signoff/caelum.toml model --corner C -j 1`
-at each corner (2026-12-24, 06:09-06:27 UTC, block runs from the operating point). FoM = SNDR + 10 log10(78.125 kHz / 3.83 mW) is 145.0 dB at tt. The crossings of the specification's ranges (`make crossings`), the DC transfer sweep
+at each corner (2026-12-24, 06:05-06:22 UTC, block runs from the operating point). FoM = SNDR + 10 log10(78.125 kHz / 3.83 mW) is 145.0 dB at tt. The crossings of the specification's ranges (`make crossings`), the DC transfer sweep
 (`make dc-sweep`) and the model's SNDR against level and frequency (`make model-sweep`) are recorded
 in the datasheet.
 
@@ -95,7 +95,9 @@ cores, and the resonator fault runs the model bench again at the four corners. S
 model's block runs start from their operating point with short records, and int2 has a run of its
 own (design notes 59-60): on a machine shared with 7-9 other runs, `time signoff sim
 signoff/caelum.toml model --corner C -j 1` went from 13m20s to 3m49s at tt and from 13m22s to
-3m54s at ss_hot, and the agree bench took 20m16s at tt, 24 s more than its dc deck (19m52s there);
+3m54s at ss_hot (5m26s at ss_cold, 4m35s at ff_hot), and the agree bench took 20m16s at tt and
+18m58s at ss_hot, 22-24 s more than its dc deck (19m52s and 18m35s there), whose blocks now end
+minutes before it;
 the same commands have not been timed on an idle machine or in `.ci/run` yet. The model's five
 2^16-point records (four noise seeds and the -3 dBFS tone) take about 3 s each in Icarus, three at
 a time. The flow bench took 163 s in

@@ -99,7 +99,7 @@ Figures in this section, in the reference and input currents and in the decimato
 `build/signoff/caelum/spec/model`, `agree`, `dc`, `decim` and `flow`), except the SNDR sweeps
 (`make model-sweep`, below) and the model's parameters and rows, which are from the block runs
 started from their operating point (design notes 59-60): `signoff sim signoff/caelum.toml model
---corner C -j 1` at each corner and `... agree` at tt and ss_hot (2026-12-24, 06:09-07:00 UTC;
+--corner C -j 1` at each corner and `... agree` at tt and ss_hot (2026-12-24, 05:45-06:46 UTC;
 `build/c_model_C`, `build/c_agree_C`). The agreement at ss_cold and ff_hot is still the CI run's,
 on the earlier block runs.
 
@@ -140,7 +140,7 @@ ota_dc bench compares the two over +-0.5 V.
 | same, seeds 1 / 2 / 3 / 4 (dB) | 72.48 / 72.07 / 71.88 / 72.39 | 72.14 / 72.53 / 72.70 / 72.15 | 72.44 / 72.41 / 70.89 / 72.70 | 71.95 / 71.94 / 71.56 / 71.76 | | |
 | largest integrator state at -3 dBFS (V) | 0.373 | 0.373 | 0.368 | 0.375 | <= 0.5 | 0.125 |
 | of which y2 (V) | 0.143 | 0.144 | 0.139 | 0.146 | | |
-| model against transistors, +-150 mV recovered (% FS) | 0.026 | 0.049 | 0.021 | 0.019 | <= 1 | 0.951 |
+| model against transistors, +-150 mV recovered (% FS) | 0.025 | 0.049 | 0.106 | 0.019 | <= 1 | 0.894 |
 | FoM = SNDR + 10 log10(78.125 kHz / power) (dB), power from the dc run | 145.0 | | | | | |
 
 The SNDR is taken over 2^16 points after 2048 settling cycles, with a Hann window, the tone's bin
@@ -152,8 +152,8 @@ the specification's definition:
 
 | recovered (mV) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| +150 mV, transistors / model | 149.814 / 149.865 | 149.720 / 149.867 | 149.781 / 149.844 | 149.823 / 149.880 |
-| -150 mV, transistors / model | -149.789 / -149.867 | -149.752 / -149.868 | -149.790 / -149.811 | -149.846 / -149.882 |
+| +150 mV, transistors / model | 149.81 / 149.87 | 149.720 / 149.867 | 149.781 / 150.099 | 149.823 / 149.880 |
+| -150 mV, transistors / model | -149.79 / -149.86 | -149.752 / -149.868 | -149.790 / -150.108 | -149.846 / -149.882 |
 
 The model's spectrum at -6 dBFS, tt:
 

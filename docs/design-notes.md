@@ -398,7 +398,10 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    before it. The 200 s aim for the model bench is not met under that load: its six decks are about
    9 minutes of one-thread work (coefficient run 145 s, settle 117 s, ota 102 s, int2 73 s,
    comparator 72 s, noise 38 s at tt), so three threads take at least 3 minutes there, and the
-   five model records (four seeds and the -3 dBFS tone) 12-25 s more.
+   five model records (four seeds and the -3 dBFS tone) 12-25 s more. The agree bench at ss_hot took 18m58s,
+   22 s more than its dc deck; its row moved from 0.021 to 0.106% FS (limit 1): the model's full
+   scale of 299.44 mV reads +-150.10 mV where the transistors read +149.78 / -149.79 mV. At tt it
+   reads 0.025% FS (0.026 before).
 60. **A 0.5 us settle from the operating point was too short at ss_hot** (model bench at ss_hot,
    first cut): y1 still crept by 0.2 mV a cycle while held, so the settle run's tau1 read 3.77 ns
    against 2.57 and its t_settle 35.16 ns against the row's 35 (33.3 with the supply ramp); in the
