@@ -49,6 +49,9 @@ xdut vdd 0 outp outn cmc vbcm vcm p1 p1b p2 p2b cmfb
 
 * outputs start off vcm, cmc at its own operating point (the late-clock run starts from nothing)
 .ic v(outp)={vic} v(outn)={vic} v(cmc)={cmc0}
+* one floor conductance in every bench: 1 pA a volt, about a tenth of the smallest diffusion's
+* junction leakage at 125 C
+.option rshunt=1e12
 .save v(outp) v(outn) v(vcm) v(cmc) v(vbcm) v(clk) v(vdd)
 .control
 set run = 0

@@ -39,7 +39,8 @@ vacp fbp2 acp dc 0 ac 0.5
 vacn fbn2 acn dc 0 ac -0.5
 rfbp acp sumn 1meg
 rfbn acn sump 1meg
-* a floor conductance on every node, for the operating point
+* one floor conductance in every bench: 1 pA a volt, about a tenth of the smallest diffusion's
+* junction leakage at 125 C
 .option rshunt=1e12
 
 .control

@@ -89,8 +89,8 @@ vrr rr 0 dc 0 ac 1
 xrr rr 0 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 mult=1
 
 
-* a floor conductance on every node: the cmfb keeper's nanoamp nodes leave the operating point
-* to gmin stepping otherwise, which fails at tt
+* one floor conductance in every bench: 1 pA a volt, about a tenth of the smallest diffusion's
+* junction leakage at 125 C
 .option rshunt=1e12
 
 .control

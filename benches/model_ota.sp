@@ -63,7 +63,9 @@ va2p f2p2 a2p dc 0 ac 0.5
 va2n f2n2 a2n dc 0 ac -0.5
 rf2p a2p sum2n 1meg
 rf2n a2n sum2p 1meg
-.option rshunt=1e10
+* one floor conductance in every bench: 1 pA a volt, about a tenth of the smallest diffusion's
+* junction leakage at 125 C
+.option rshunt=1e12
 
 .control
 set wr_singlescale

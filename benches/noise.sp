@@ -73,9 +73,9 @@ vcsbn csbn 0 0.9
 vcsgp csgp 0 0.9
 vcsgn csgn 0 0.9
 
-* a floor conductance for the operating point of the cmfb keeper's nA nodes, which failed at
-* ff -40 C (nan at 1.7 V with 1e10); the noise at tt moves by under 0.01 uV
-.option rshunt=1e9
+* one floor conductance in every bench: 1 pA a volt, about a tenth of the smallest diffusion's
+* junction leakage at 125 C
+.option rshunt=1e12
 
 .control
 set wr_singlescale

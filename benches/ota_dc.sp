@@ -64,10 +64,9 @@ vacp fbp2 acp dc 0 ac 0.5
 vacn fbn2 acn dc 0 ac -0.5
 rfbp acp sumn 1meg
 rfbn acn sump 1meg
-* a floor conductance on every node for the operating point of the cmfb's floating plates and its
-* keeper's nA nodes; at 1e12 the .op near vod = -0.1 V failed at ff 1.7 V -40 C. 10 Gohm against the
-* ota's output resistance moves the gain by 0.02-0.04 dB (tt, ff_hot)
-.option rshunt=1e10
+* one floor conductance in every bench: 1 pA a volt, about a tenth of the smallest diffusion's
+* junction leakage at 125 C
+.option rshunt=1e12
 
 .control
 set wr_singlescale

@@ -247,7 +247,7 @@ C {devices/capa.sym} 0 1800 0 0 {name=cw_stack4 m=1 value=4f footprint=1206 devi
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l169 lab=bnb}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l170 lab=vss}
 T {sc cmfb: steady state out_cm - vcm = (cmc - vbcm) / 3, so the ota sink offset is divided by 3} -400 -200 0 0 0.2 0.2 {}
-T {keeper: an integrating ct cm loop (about 60 nA a tail) that holds the output cm at vcm with the clock stopped, and with it running removes the sink offset that the sc network only divides by 3} -200 1900 0 0 0.25 0.25 {}
+T {keeper: an integrating ct cm loop (about 37 nA a tail at tt) that holds the output cm at vcm with the clock stopped, and with it running removes the sink offset that the sc network only divides by 3} -200 1900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MKP L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=lmkpt lab=ksa}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=lmkpg lab=outp}
@@ -259,15 +259,15 @@ C {devices/lab_pin.sym} 340 2100 0 0 {name=lmkng lab=outn}
 C {devices/lab_pin.sym} 380 2130 0 1 {name=lmkns lab=kd}
 C {devices/lab_pin.sym} 380 2100 0 1 {name=lmknb lab=ksb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2100 0 0 {name=MKR1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 740 2070 0 1 {name=lmkr1t lab=ksa}
+C {devices/lab_pin.sym} 740 2070 0 1 {name=lmkr1t lab=kra}
 C {devices/lab_pin.sym} 700 2100 0 0 {name=lmkr1g lab=vcm}
 C {devices/lab_pin.sym} 740 2130 0 1 {name=lmkr1s lab=cmc}
-C {devices/lab_pin.sym} 740 2100 0 1 {name=lmkr1b lab=ksa}
+C {devices/lab_pin.sym} 740 2100 0 1 {name=lmkr1b lab=kra}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 2100 0 0 {name=MKR2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1100 2070 0 1 {name=lmkr2t lab=ksb}
+C {devices/lab_pin.sym} 1100 2070 0 1 {name=lmkr2t lab=krb}
 C {devices/lab_pin.sym} 1060 2100 0 0 {name=lmkr2g lab=vcm}
 C {devices/lab_pin.sym} 1100 2130 0 1 {name=lmkr2s lab=cmc}
-C {devices/lab_pin.sym} 1100 2100 0 1 {name=lmkr2b lab=ksb}
+C {devices/lab_pin.sym} 1100 2100 0 1 {name=lmkr2b lab=krb}
 T {two pairs, each output against vcm on its own tail: a differential swing cancels, so the keeper adds no cm offset with signal} 40 2030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 2100 0 0 {name=MKD L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2070 0 1 {name=lmkdt lab=kd}
@@ -291,17 +291,40 @@ C {devices/lab_pin.sym} 2540 2070 0 1 {name=lmkbdt lab=vdd}
 C {devices/lab_pin.sym} 2500 2100 0 0 {name=lmkbdg lab=kb}
 C {devices/lab_pin.sym} 2540 2130 0 1 {name=lmkbds lab=kb}
 C {devices/lab_pin.sym} 2540 2100 0 1 {name=lmkbdb lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2880 2100 0 0 {name=MKTA L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 2100 0 0 {name=MKTA L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 2070 0 1 {name=lmktt lab=vdd}
 C {devices/lab_pin.sym} 2860 2100 0 0 {name=lmktg lab=kb}
 C {devices/lab_pin.sym} 2900 2130 0 1 {name=lmkts lab=ksa}
 C {devices/lab_pin.sym} 2900 2100 0 1 {name=lmktb lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3240 2100 0 0 {name=MKTB L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 2100 0 0 {name=MKTB L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3260 2070 0 1 {name=lmkttb lab=vdd}
 C {devices/lab_pin.sym} 3220 2100 0 0 {name=lmktgb lab=kb}
 C {devices/lab_pin.sym} 3260 2130 0 1 {name=lmktsb lab=ksb}
 C {devices/lab_pin.sym} 3260 2100 0 1 {name=lmktbb lab=vdd}
-T {tails: one a pair, W 0.42 against the diode's 8 (narrow devices carry more than W scales: 33 nA a tail from 58 nA at tt); L 4 keeps the gate node kb light, which the reference alone discharges from vdd at power-up: at L 20 that took 5 us at ff -40 C} 2920 2030 0 0 0.2 0.2 {}
+T {split tails, one at each source of a pair, L 8 (about 37 nA each at tt for int1, 18 nA for int2): the resistor between the sources carries no current at balance, so the degeneration costs no headroom there; with a full swing it carries a tail current (about 40 mV)} 2920 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 2100 0 0 {name=MKTA2 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 2070 0 1 {name=lmkt2t lab=vdd}
+C {devices/lab_pin.sym} 3580 2100 0 0 {name=lmkt2g lab=kb}
+C {devices/lab_pin.sym} 3620 2130 0 1 {name=lmkt2s lab=kra}
+C {devices/lab_pin.sym} 3620 2100 0 1 {name=lmkt2b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3960 2100 0 0 {name=MKTB2 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3980 2070 0 1 {name=lmkt2tb lab=vdd}
+C {devices/lab_pin.sym} 3940 2100 0 0 {name=lmkt2gb lab=kb}
+C {devices/lab_pin.sym} 3980 2130 0 1 {name=lmkt2sb lab=krb}
+C {devices/lab_pin.sym} 3980 2100 0 1 {name=lmkt2bb lab=vdd}
+T {degeneration, about 1 Mohm (high_po, never xhigh_po): a pair's gm / (1 + gm R / 2), which at -40 C takes the keeper's zero down from its crossover} 4260 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4320 2100 0 0 {name=RKA W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4320 2070 0 1 {name=lrkat lab=ksa}
+C {devices/lab_pin.sym} 4320 2130 0 1 {name=lrkab lab=kra}
+C {devices/lab_pin.sym} 4300 2100 0 0 {name=lrkag lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4680 2100 0 0 {name=RKB W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4680 2070 0 1 {name=lrkbt lab=ksb}
+C {devices/lab_pin.sym} 4680 2130 0 1 {name=lrkbb lab=krb}
+C {devices/lab_pin.sym} 4660 2100 0 0 {name=lrkbg lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5040 2100 0 0 {name=CKB W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 5040 2070 0 1 {name=lckbt lab=kb}
+C {devices/lab_pin.sym} 5040 2130 0 1 {name=lckbb lab=vss}
+T {kb held to vss, 0.2 pF against the pfet gates' coupling to vdd: kb rises with the supply only to about its operating point, so the tails conduct from the ramp on} 4720 2030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=MKFP L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2470 0 1 {name=lmkfpt lab=vdd}
 C {devices/lab_pin.sym} -20 2500 0 0 {name=lmkfpg lab=outp}

@@ -313,11 +313,12 @@ Each entry names the run that showed it (bench and corner, schematic unless said
      -1.19 dB at ss_cold_plow (row +-0.5). Not kept.
    - Analysis: the keeper's zero is its pairs' gm over the 67 fF at cmc, and at -40 C a
      subthreshold pair's gm rises as kT/q falls. Less gm at the same current costs the pairs'
-     source-gate voltage, which the keeper's tails lose at ss 1.7 V -40 C (attempts 4 and 6, and a
-     source resistor of 1/gm costs the same I R); less current slows the recovery that the keeper
-     drives (attempt 3, late_clock); a larger sense capacitor slows the SC refresh (attempt 5). So
-     with this keeper the row stays unmet at 39.1 deg; a keeper whose current falls with temperature
-     is a new bias circuit, not tried.
+     source-gate voltage, which the keeper's tails lose at ss 1.7 V -40 C (attempts 4 and 6); less
+     current slows the recovery that the keeper drives (attempt 3, late_clock); a larger sense
+     capacitor slows the SC refresh (attempt 5). So with this keeper the row stayed unmet at 39.1
+     deg. Correction: a source resistor costs I R of headroom only in series with a shared tail.
+     Between the sources of split tails (a tail on each source of a pair) it carries no current at
+     balance and costs none; that keeper is entry 59, which meets the row.
 51. **ota_dc's operating point failed again at ff 1.7 V -40 C** (row ota_gain_ff_cold_lowvdd,
    `signoff run signoff/caelum.toml` after entry 50's keeper change: "Transient op failed" at the
    stand-in point vod = -0.10 V only; the same bench converged with the L 20 keeper). The keeper's
@@ -369,3 +370,65 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    from -1.25 to -2.34 mV (the keeper's nA nodes load on it), so it was not kept. Not mended: the
    cmfb row has no figure at that crossing. The modulator itself starts there from its supply ramp
    (start-up 3.60 us, late clock 1.35 us in the crossings table).
+59. **The common-mode loop was underdamped at ff 1.9 V -40 C** (pm_cm_ff_cold, 39.1 deg with entry
+   50's keeper; a kick of 20 uA for 10 ns into each of int1's outputs with the clocks running left a
+   sampled undershoot of 36% there against 16% at tt). Cause as in entry 50: the keeper is an
+   integrator into cmc beside the sense capacitors' proportional path, so its zero sits at
+   gm / (2 pi 67 fF) per pair device, and a subthreshold pair's gm rises as kT/q falls. Fix:
+   split tails with degeneration. Each pair gets a tail on each source (four pfets L 8 W 0.42 from
+   kb) and a res_high_po resistor between the two sources, which carries no current at balance; a
+   pair's transconductance becomes gm / (1 + gm R / 2). Attempts, each `signoff sim` of the bench
+   at the corner named (int1_core extracted, cmfb schematic), folders build/k_*:
+   - R 1 Mohm (W 0.35, L 1000): pm_cm 51.46 deg at crossing ff_cold (k_r1m); kick at tt 15.45%
+     (k_kick1).
+   - R 2 Mohm: pm_cm 58.12 deg at ff_cold (k_r2m), 68.96 at ss_cold and 59.19 at ff_hot (k_l2m_b);
+     crossings (k_lx) ff_cold_lv 60.34, ff_cold_phigh 67.64, ff_hot_lv 61.11, ss_cold_hv 66.36,
+     ss_cold_plow 58.90, ss_hot_plow 73.65. But start-up at ss_cold gave no figure (int2's output
+     common mode at -26 mV at 6.85 us, inside the last ten sampling instants; k_su2m), late clock
+     1.55 us. A copy of that run with the keeper's nodes saved showed the cause: int2's tail gate kb,
+     coupled up to vdd by the pfet gates during the ramp, was discharged by its reference alone from
+     1.70 V at 1.0 us to 0.61 V at 4.75 us; only then did the 15 nA tails charge the pairs' sources
+     (with their n-wells) from 0.05 V to 1.48 V, and at 6.7 us the mirror node kd rose from 0.17 to
+     0.47 V and the keeper's current stepped into cmc: the dip of entries 49 and 50, later.
+   - R 3 Mohm: pm_cm 61.58 deg at ff_cold (k_r3m), 68.19 tt, 82.38 ss_hot (k_l3m_a); late clock
+     1.60007 us at ss_cold (row 1.6; k_su3m). The keeper's gain near balance also drives the return
+     from a held clock.
+   - Tails L 4 (four), kb's diode MKBD L 2 W 4, R 3 Mohm: pm_cm 55.93 deg at ff_cold (k_lf_cold);
+     start-up 5.15 us at ss_cold, the dip now at 6.05 us (k_su_f); ota_gain_cmfb -0.68 dB at ss_cold
+     (k_od_f).
+   - The same with a 0.2 pF MIM capacitor from kb to vss (CKB), so that kb rises with the supply
+     only to about its operating point and the tails conduct from the ramp on: start-up 2.95 us at
+     ss_cold, no late dip (k_su_ckb). Kept.
+   - Tails L 8, MKBD L 4 W 8, R 2 Mohm, CKB: start-up 3.00 us, late clock 1.60007 us at ss_cold
+     (k_su_g); ota_gain_cmfb -0.685 dB at ss_cold (k_od_g), -0.670 dB in a copy of that run at entry
+     51's 1e10 floor, so not the floor. The clocked ramp's output common mode rises from 0.8977 V at
+     vod 0 to 0.9086 and 0.9089 V at vod -0.53 and +0.52 V (ota_dc_ramp.dat): with a full swing one
+     tail of each pair sends its current through the resistor, and the keeper's balance moves with
+     I R.
+   - R 1.5 Mohm (with CKB): pm_cm 55.09 deg at ff_cold (k_l15); start-up 2.95 us, late clock
+     1.50 us at ss_cold (k_su15); ota_gain_cmfb -0.571 dB at ss_cold (k_od15). Not kept.
+   - Kept: R 1 Mohm, tails L 8, MKBD L 4 W 8, CKB 0.2 pF (figures in entry 62).
+   In subthreshold gm R / 2 = I R / (2 n kT/q), so the degeneration that takes the zero down and
+   the I R that a full swing puts on one tail are the same quantity: the pm rows want it large, the
+   ota_gain_cmfb row at ss 1.7 V -40 C small, and late_clock wants the keeper's gain near balance.
+   1 Mohm is the largest of the values tried that keeps ota_gain_cmfb inside +-0.5 dB.
+60. **Floor conductances differed by bench** (rshunt 1e12 in loop and core_dc, 1e10 in ota_dc and
+   model_ota, 1e9 in noise, none in cmfb), and the 1e9 floor moved the keeper's nA nodes (entry 58:
+   cm_error -1.25 -> -2.34 mV at tt). One floor now, 1e12 ohm, in every bench with an operating
+   point (loop, core_dc, ota_dc, model_ota, noise, cmfb, kick); the whole-modulator decks start
+   from a zero supply and carry none. Check against junction leakage at 125 C (a deck of single
+   devices at tt and ss, 0.9 V reverse): an n+ diffusion of the smallest switch (0.42 x 0.29 um,
+   1.42 um of perimeter) leaks 8.2 pA into the substrate, the same p+ diffusion in its n-well
+   2.2 pA, and the L 0.15 lvt switch off with 0.9 V across it passes 17 pA (ss) to 61 pA (tt). The
+   floor passes 0.9 pA at 0.9 V (1.9 pA at 1.9 V), a quarter to a tenth of the smallest junction on
+   any node it touches: every cmfb plate and keeper node holds at least one such diffusion. The 1e9
+   floor passed 0.9 nA, a hundred times the junction and 2-5% of a keeper tail.
+61. **The kick bench's first reading gave -3.6 mV and 12% at tt** (kick, tt, k_kick1, first cut of
+   `meas/kick.py`, which took the first excursion from the sampled reads as well). The kick lands
+   early in p2 and lifts the output common mode by 23 mV, but the SC network's refresh in the next
+   p1 removes most of it before int2's first read (+2.0 mV there, -3.6 mV one cycle later), so the
+   largest read was the undershoot itself. Fix: the first excursion is the continuous common mode's
+   farthest point from rest between the kick and the first read; the undershoot stays a sampled
+   read. The same run then reads 23.05 mV and 15.45%, beside review case E2's 16% at tt on the
+   old keeper. Tests: a known answer of either sign, a same-side return, an
+   excursion later than the first read, a spike between reads, missing and garbled files.
