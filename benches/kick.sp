@@ -3,8 +3,8 @@ kick: int1's output common mode kicked by 20 uA for 10 ns into each output, cloc
 .include ../spice/integrator1.sp
 .include ../spice/integrator2.sp
 
-* tkick: early in a p2, where the cm loop has least margin
-.param ik=20u tkick=1.56u tend=3.6u
+* tkick: early in a p2, where the cm loop has least margin, once the start from the operating point has settled
+.param ik=20u tkick=3.56u tend=5.6u
 
 vvdd vdd 0 {vdd}
 

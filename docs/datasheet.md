@@ -13,6 +13,11 @@ Where each figure comes from:
   `build/signoff/caelum/spec/BENCH/CORNER`) at its four corners: tt (1.8 V, 27 C), ss_cold (1.7 V,
   -40 C), ss_hot (1.7 V, 125 C) and ff_hot (1.9 V, 125 C), resistors and capacitors high at ss and low
   at ff.
+- "keeper runs": the ota_dc, loop, startup, cmfb and kick rows are `signoff sim` of those benches on
+  the split-tail keeper (design notes entry 59; 2026-12-24, `build/k_fin`, `build/k_fin_od`), and
+  the crossings' pm_cm row `signoff sim crossings/crossings.toml loop` (`build/k_xloop`); they
+  replace the sign-off run's figures for those rows. The settle, noise and dc rows are the
+  sign-off run's, on the keeper before it, not re-run.
 - "crossings" is `make crossings` (2026-12-23, 19:00-20:24 UTC, stopped before its last cmfb run (ss_cold_plow), the comparator runs and the rows' own low-supply variants, for CI time; `build/crossings/spec/`), the same benches at the eight
   crossings of `crossings/crossings.toml`.
 - "dc sweep" is `make dc-sweep` (2026-12-23, 19:46-20:24 UTC, stopped after the eight levels shown, for CI time; `build/dc_sweep/spec/`).
@@ -48,18 +53,19 @@ Where each figure comes from:
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit | least margin | from |
 |---|---|---|---|---|---|---|---|
-| OTA DC gain, least over +-0.5 V out (dB) | 89.9 | 86.5 | 85.4 | 85.6 | >= 80 | 5.4 | extracted |
-| same, with the clocked cmfb less with the stand-in servo (dB) | -0.03 | -0.02 | -0.26 | -0.04 | +-0.5 | 0.24 | extracted |
+| OTA DC gain, least over +-0.5 V out (dB) | 89.9 | 86.1 | 85.4 | 85.6 | >= 80 | 5.4 | extracted |
+| same, with the clocked cmfb less with the stand-in servo (dB) | -0.04 | -0.40 | -0.28 | -0.04 | +-0.5 | 0.10 | extracted |
 | both input pairs on: least tail headroom (mV) | 403 | 222 | 404 | 614 | >= 100 | 122 | extracted |
 | int1 phase margin, worst phase (deg) | 66.1 | 68.1 | 66.8 | 64.2 | >= 60 | 4.2 | extracted |
 | int2 phase margin, worst phase (deg) | 81.2 | 81.9 | 82.0 | 80.7 | >= 60 | 20.7 | extracted OTA, int2 schematic |
 | gain-booster loops, least phase margin (deg) | 58.3 | 59.5 | 58.3 | 59.2 | >= 45 | 13.3 | extracted |
-| CM loops, least phase margin (deg) | 56.2 | 69.6 | 73.9 | 52.6 | >= 45 | 7.6 | extracted |
+| CM loops, least phase margin (deg) | 61.6 | 65.2 | 78.8 | 55.4 | >= 45 | 10.4 | extracted |
+| CM kick: sampled undershoot, share of the first excursion (%) | KTT | KSC | KSH | KFH | <= 23 | KMG | extracted |
 | int1 settling to 0.05% of a 0.4 V step (ns) | 28.1 | 30.7 | 33.3 | 25.6 | <= 35 | 1.7 | extracted |
 | input noise, 10 Hz-78.125 kHz (uV rms, estimate; rows 25 and 15) | 10.46 | 8.73 | 11.66 | 12.88 | <= 15 | 2.12 | extracted |
-| start-up after the supply ramp (us) | 2.35 | 3.60 | 2.65 | 1.85 | <= 5 | 1.40 | extracted |
-| start-up, clock held low 10 us: from its first edge (us) | 1.25 | 1.50 | 1.30 | 1.00 | <= 1.6 | 0.10 | extracted |
-| start-up, bias current arriving at 5 us (us) | 3.15 | 4.15 | 3.05 | 2.75 | <= 5 | 0.85 | extracted |
+| start-up after the supply ramp (us) | 2.30 | 2.85 | 2.90 | 1.95 | <= 5 | 2.10 | extracted |
+| start-up, clock held low 10 us: from its first edge (us) | 1.40 | 1.55 | 1.35 | 1.05 | <= 1.6 | 0.05 | extracted |
+| start-up, bias current arriving at 5 us (us) | 2.95 | 3.30 | 3.25 | 2.85 | <= 5 | 1.70 | extracted |
 | +-150 mV recovered, worst error (% FS) | 0.070 | 0.093 | 0.073 | 0.059 | <= 1 | 0.907 | extracted |
 | supply power over the dc run (mW; row at tt) | 3.83 | 3.42 | 3.62 | 4.25 | <= 4.5 | 0.25 | extracted |
 
@@ -239,11 +245,13 @@ cycles) after a late clock starts, before taking the bit stream.
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | DC gain with the stand-in cm servo (dB) | 89.9 | 86.5 | 85.7 | 85.6 | |
-| DC gain with the clocked cmfb, least over +-0.5 V (dB) | 89.9 | 86.5 | 85.4 | 85.6 | 80 (95 stretch) |
+| DC gain with the clocked cmfb, least over +-0.5 V (dB) | 89.9 | 86.1 | 85.4 | 85.6 | 80 (95 stretch) |
 | int1 phase margin in p1 / p2 (deg) | 66.1 / 90.7 | 68.1 / 90.7 | 66.8 / 92.4 | 64.2 / 86.4 | 60 |
 | int2 phase margin in p1 / p2 (deg) | 81.2 / 82.7 | 81.9 / 83.7 | 82.0 / 83.4 | 80.7 / 82.0 | 60 |
-| int1 CM loop phase margin in p1 / p2 (deg) | 81.5 / 56.2 | 90.8 / 69.6 | 87.9 / 73.9 | 77.5 / 52.6 | 45 |
-| int2 CM loop phase margin in p1 / p2 (deg) | 82.7 / 66.3 | 84.2 / 70.4 | 87.0 / 81.0 | 81.4 / 65.3 | 45 |
+| int1 CM loop phase margin in p1 / p2 (deg) | 83.3 / 61.6 | 91.1 / 73.5 | 90.2 / 78.8 | 78.6 / 55.4 | 45 |
+| int2 CM loop phase margin in p1 / p2 (deg) | 83.3 / 66.7 | 81.8 / 65.2 | 88.7 / 84.9 | 81.5 / 64.0 | 45 |
+| CM loop crossover in p2, int1 / int2 (MHz) | 2.02 / 1.73 | 2.39 / 2.13 | 1.47 / 1.48 | 1.67 / 1.45 | |
+| keeper zero, int1 / int2 (MHz, hand estimate from the op) | 1.18 / 0.70 | 1.61 / 1.14 | 0.63 / 0.32 | 0.97 / 0.54 | |
 | int1 closed-loop bandwidth in the noise bench (MHz) | 65.6 | 57.3 | 46.3 | 66.4 | |
 | Cs1 as extracted, a side (pF) | 4.14 | 4.64 | 4.63 | 3.66 | |
 | int1 settling, 0.05% of a 0.4 V step (ns) | 28.1 | 30.7 | 33.3 | 25.6 | 35 |
@@ -328,10 +336,12 @@ own; "no figure" means the bench ran and gave none.
 
 What the crossings found, and where each case stands:
 
-- pm_cm at ff 1.9 V -40 C, 39.1 deg, and at ff 1.7 V -40 C,
-  41.7 deg (row 45): int1's common-mode loop in p2, where the CMFB
-  keeper's zero sits near the loop's crossover at cold (design note 50). Kept as the row
-  pm_cm_ff_cold (ff_hot at -40 C) and listed in `signoff/pending`, with the ff 1.7 V case.
+- pm_cm: with the keeper before design note 59, 39.1 deg at ff 1.9 V -40 C and 41.7 deg at ff 1.7 V
+  -40 C (row 45), the keeper's zero near the loop's crossover at cold (design note 50). With the
+  split-tail keeper (note 59) the row's line above is `signoff sim crossings/crossings.toml loop`
+  (build/k_xloop): least 51.47 deg at ff_cold (the row pm_cm_ff_cold), met at seven crossings;
+  ff_hot_phigh gave no figure in time, its operating point on ngspice's transient fallback (note
+  60). The other lines of this table are the earlier keeper's.
 - noise at ff_cold, ff_cold_lv and ff_cold_phigh: the noise bench's operating point failed
   ("Transient op failed") in the first run; with the bench's floor conductance at 1 Gohm (design
   note 57) they give 9.65, 9.65 and 8.71 uV, and the eight crossings at most 12.92 uV (ss_hot_plow).

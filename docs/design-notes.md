@@ -407,11 +407,35 @@ Each entry names the run that showed it (bench and corner, schematic unless said
      I R.
    - R 1.5 Mohm (with CKB): pm_cm 55.09 deg at ff_cold (k_l15); start-up 2.95 us, late clock
      1.50 us at ss_cold (k_su15); ota_gain_cmfb -0.571 dB at ss_cold (k_od15). Not kept.
-   - Kept: R 1 Mohm, tails L 8, MKBD L 4 W 8, CKB 0.2 pF (figures in entry 62).
+   - Kept: R 1 Mohm, tails L 8, MKBD L 4 W 8, CKB 0.2 pF. `signoff sim signoff/caelum.toml loop
+     kick startup cmfb` and `ota_dc` at the four corners (k_fin, k_fin_od) and `signoff sim
+     crossings/crossings.toml loop` at the eight crossings (k_xloop). pm_cm 61.59 tt, 65.16 ss_cold, 78.77 ss_hot, 55.39 ff_hot (was 56.2, 69.6,
+     73.9, 52.6); ota_gain_cmfb -0.04, -0.40, -0.28, -0.04 dB; start-up 2.30 us tt, 2.85 ss_cold;
+     late clock 1.40 tt, 1.55 ss_cold; late bias 2.95 tt, 3.30 ss_cold. Crossings' pm_cm: ff_cold
+     51.47 (the row pm_cm_ff_cold; int2's loop in p2 55.89), ff_cold_lv 54.90, ff_cold_phigh
+     62.55, ss_cold_plow 54.89, ss_cold_hv 62.56, ff_hot_lv 57.33, ss_hot_plow 71.65; ff_hot_phigh
+     gave no figure in time (its operating point took the transient fallback, entry 60).
    In subthreshold gm R / 2 = I R / (2 n kT/q), so the degeneration that takes the zero down and
    the I R that a full swing puts on one tail are the same quantity: the pm rows want it large, the
    ota_gain_cmfb row at ss 1.7 V -40 C small, and late_clock wants the keeper's gain near balance.
    1 Mohm is the largest of the values tried that keeps ota_gain_cmfb inside +-0.5 dB.
+   Hand estimate of the keeper's zero from each corner's operating point (loop bench, p2, the pair
+   device's gm and current from ngspice's op, R from the kit's model at the corner): the zero is
+   gm / (1 + gm R / 2) / (2 pi 67 fF); the crossover is the loop bench's.
+
+   | corner | int | tail (nA) | gm (uS) | R (Mohm) | zero (MHz) | crossover (MHz) | ratio |
+   |---|---|---|---|---|---|---|---|
+   | tt | 1 / 2 | 37.2 / 18.3 | 0.66 / 0.34 | 1.00 | 1.18 / 0.70 | 2.02 / 1.73 | 1.7 / 2.5 |
+   | ss_cold | 1 / 2 | 53.1 / 31.4 | 1.06 / 0.65 | 1.07 | 1.61 / 1.14 | 2.39 / 2.13 | 1.5 / 1.9 |
+   | ss_hot | 1 / 2 | 19.1 / 8.3 | 0.31 / 0.14 | 1.16 | 0.63 / 0.32 | 1.47 / 1.48 | 2.3 / 4.7 |
+   | ff_hot | 1 / 2 | 32.1 / 15.4 | 0.50 / 0.25 | 0.93 | 0.97 / 0.54 | 1.67 / 1.45 | 1.7 / 2.7 |
+
+   So the zero sits 1.5 to 4.7 times below the crossover, not the ten times of the plan's keeper
+   rule: the rows are met (pm_cm at least 55.4 deg at the corners) but that rule is not. At
+   1 Mohm gm R / 2 is only 0.1-0.6, so the degeneration takes a fifth to a third off the keeper's
+   gm; ten times would want about 15 Mohm, whose I R at a full swing the ota_gain_cmfb row does
+   not allow with these tails. Open: a keeper whose pairs' current falls at cold, or
+   whose tails keep their drain voltage under a swing.
 60. **Floor conductances differed by bench** (rshunt 1e12 in loop and core_dc, 1e10 in ota_dc and
    model_ota, 1e9 in noise, none in cmfb), and the 1e9 floor moved the keeper's nA nodes (entry 58:
    cm_error -1.25 -> -2.34 mV at tt). One floor now, 1e12 ohm, in every bench with an operating
@@ -423,6 +447,15 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    floor passes 0.9 pA at 0.9 V (1.9 pA at 1.9 V), a quarter to a tenth of the smallest junction on
    any node it touches: every cmfb plate and keeper node holds at least one such diffusion. The 1e9
    floor passed 0.9 nA, a hundred times the junction and 2-5% of a keeper tail.
+   Operating points with this floor and entry 59's keeper (run logs of k_fin, k_fin_od, k_xloop):
+   loop at the four corners and at seven crossings, ota_dc (all 21 stand-in points, the one at vod
+   -0.505 V included, which with the 3 Mohm keeper of entry 59 fell to the transient fallback and
+   came back at -0.147 V) and startup at the four corners converge by Newton or gmin stepping on
+   their own. Still on the transient fallback: the cmfb bench's first `op` at ss_cold (both phases'
+   plates floating while clkgen rests; its transients' own operating points converge), and the loop
+   bench at ff_hot_phigh (ff 1.9 V 125 C, passives high), stopped unfinished. Nodesets of 0.9 V on
+   the cmfb's floating stack plates and of 0.6 V on the keeper's rescue node kf did not change the
+   cmfb's ss_cold result (a copy of its deck, op only). Not mended.
 61. **The kick bench's first reading gave -3.6 mV and 12% at tt** (kick, tt, k_kick1, first cut of
    `meas/kick.py`, which took the first excursion from the sampled reads as well). The kick lands
    early in p2 and lifts the output common mode by 23 mV, but the SC network's refresh in the next
@@ -432,3 +465,9 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    read. The same run then reads 23.05 mV and 15.45%, beside review case E2's 16% at tt on the
    old keeper. Tests: a known answer of either sign, a same-side return, an
    excursion later than the first read, a spike between reads, missing and garbled files.
+62. **The kick landed in the start from the operating point** (kick, ss_hot and tt, k_fin, kick at
+   1.56 us): from its operating point the deck's switched-capacitor network takes its first
+   cycles to reach its periodic state, and at ss_hot int1's output common mode swung to -300 mV
+   and was back within 3 mV only near 2 us; the reading there was a 60.5 mV "excursion" and 0%,
+   and at tt 21.7% against a rest still drifting by 0.5 mV a cycle. Fix: the kick at 3.56 us, the
+   deck 5.6 us long (build/k_kick2).
