@@ -71,9 +71,9 @@ only) is what every modulator bench simulates, in both integrators for the OTA.
 | decimator setup, hold slack (slow and fast, 5% derate) | >= 0 ns | 78.99, 0.155 | | | | flow, routed sky130hd |
 | decimator routing, antenna and unrouted violations | 0 | 0 | | | | flow |
 | CM loops at ff 1.9 V -40 C (pm_cm_ff_cold) | >= 45 deg | | | | 51.5 | loop, extracted |
-| CM kick, sampled undershoot (cm_kick) | <= 23 % | KTT | KSC | KSH | KFH | kick, extracted |
+| CM kick, sampled undershoot (cm_kick) | <= 23 % | 13.3 | 9.6 | 10.2 | 12.6 | kick, extracted |
 
-The ota_dc, loop, startup and kick rows are from `signoff sim` runs of the split-tail keeper (design notes entry 59; 2026-12-24, folders build/k_fin and build/k_fin_od; pm_cm_ff_cold from the crossing ff_cold, build/k_xloop); the other transistor rows are from `signoff run signoff/caelum.toml` (run of 2026-12-23, 18:39-19:22 UTC, on the keeper before it; the ota_dc rows moved by at most 0.04 dB with the bench's later floor-conductance change, design notes entry 51, and the noise rows by at most 0.02 uV with the noise bench's, entry 57); the model, agree, decim and flow rows, and pm_cm_ff_cold, from the same command inside `.ci/run` on a clean clone (2026-12-24, 00:30-01:17 UTC, commit c0660db); an earlier `.ci/run` (2026-12-23, 22:45-23:41 UTC, commit 9cd4496) gave the same worst and extreme transistor figures (its table, compared row by row). Run folders are under
+The ota_dc, loop, startup and kick rows are from `signoff sim` runs of the split-tail keeper (design notes entry 59; 2026-12-24, folders build/k_fin, build/k_fin_od and build/k_kick2; pm_cm_ff_cold from the crossing ff_cold, build/k_xloop); the other transistor rows are from `signoff run signoff/caelum.toml` (run of 2026-12-23, 18:39-19:22 UTC, on the keeper before it; the ota_dc rows moved by at most 0.04 dB with the bench's later floor-conductance change, design notes entry 51, and the noise rows by at most 0.02 uV with the noise bench's, entry 57); the model, agree, decim and flow rows, and pm_cm_ff_cold, from the same command inside `.ci/run` on a clean clone (2026-12-24, 00:30-01:17 UTC, commit c0660db); an earlier `.ci/run` (2026-12-23, 22:45-23:41 UTC, commit 9cd4496) gave the same worst and extreme transistor figures (its table, compared row by row). Run folders are under
 `build/signoff/caelum/spec/BENCH/CORNER`, at its four corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
 ss_hot (1.7 V, 125 C) and ff_hot (1.9 V, 125 C), with the resistors and capacitors high at ss and low at
 ff. "Extracted" rows simulate int1_core and the OTA from the drawn layout, extracted by Magic

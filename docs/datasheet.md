@@ -14,7 +14,7 @@ Where each figure comes from:
   -40 C), ss_hot (1.7 V, 125 C) and ff_hot (1.9 V, 125 C), resistors and capacitors high at ss and low
   at ff.
 - "keeper runs": the ota_dc, loop, startup, cmfb and kick rows are `signoff sim` of those benches on
-  the split-tail keeper (design notes entry 59; 2026-12-24, `build/k_fin`, `build/k_fin_od`), and
+  the split-tail keeper (design notes entry 59; 2026-12-24, `build/k_fin`, `build/k_fin_od`, kick `build/k_kick2`), and
   the crossings' pm_cm row `signoff sim crossings/crossings.toml loop` (`build/k_xloop`); they
   replace the sign-off run's figures for those rows. The settle, noise and dc rows are the
   sign-off run's, on the keeper before it, not re-run.
@@ -60,7 +60,7 @@ Where each figure comes from:
 | int2 phase margin, worst phase (deg) | 81.2 | 81.9 | 82.0 | 80.7 | >= 60 | 20.7 | extracted OTA, int2 schematic |
 | gain-booster loops, least phase margin (deg) | 58.3 | 59.5 | 58.3 | 59.2 | >= 45 | 13.3 | extracted |
 | CM loops, least phase margin (deg) | 61.6 | 65.2 | 78.8 | 55.4 | >= 45 | 10.4 | extracted |
-| CM kick: sampled undershoot, share of the first excursion (%) | KTT | KSC | KSH | KFH | <= 23 | KMG | extracted |
+| CM kick: sampled undershoot, share of the first excursion (%) | 13.3 | 9.6 | 10.2 | 12.6 | <= 23 | 9.7 | extracted |
 | int1 settling to 0.05% of a 0.4 V step (ns) | 28.1 | 30.7 | 33.3 | 25.6 | <= 35 | 1.7 | extracted |
 | input noise, 10 Hz-78.125 kHz (uV rms, estimate; rows 25 and 15) | 10.46 | 8.73 | 11.66 | 12.88 | <= 15 | 2.12 | extracted |
 | start-up after the supply ramp (us) | 2.30 | 2.85 | 2.90 | 1.95 | <= 5 | 2.10 | extracted |
@@ -315,7 +315,7 @@ own; "no figure" means the bench ran and gave none.
 | pm_int1 (deg) | >= 60 | 63.8 | 65.5 | 64.8 | 69.5 | 64.8 | 63.4 | 69.2 | 67.9 | 3.4 |
 | pm_int2 (deg) | >= 60 | 80.5 | 80.7 | 80.5 | 82.2 | 81.0 | 81.0 | 81.7 | 81.5 | 20.5 |
 | pm_boost (deg) | >= 45 | 59.3 | 57.8 | 57.8 | 59.2 | 59.6 | 58.4 | 57.7 | 59.1 | 12.7 |
-| pm_cm (deg) | >= 45 | 54.5 | 39.1 | 41.7 | 58.9 | 62.1 | 66.7 | 47.9 | 61.4 | -5.9 |
+| pm_cm (deg, split-tail keeper) | >= 45 | 57.3 | 51.5 | 54.9 | 62.6 | 54.9 | 71.7 | 62.5 | no figure | 6.5 |
 | settling (ns) | <= 35 | 26.1 | 24.6 | 25.5 | 30.2 | 27.7 | 28.1 | 27.7 | 25.9 | 4.8 |
 | noise (uV, estimate) | <= 15 | 12.88 | 9.65 | 9.65 | 8.73 | 9.68 | 12.92 | 8.71 | 11.63 | 2.08 |
 | start-up (us) | <= 5 | 2.10 | 2.35 | 2.45 | 3.45 | 3.60 | 2.65 | 2.40 | 1.85 | 1.40 |

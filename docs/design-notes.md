@@ -411,7 +411,10 @@ Each entry names the run that showed it (bench and corner, schematic unless said
      kick startup cmfb` and `ota_dc` at the four corners (k_fin, k_fin_od) and `signoff sim
      crossings/crossings.toml loop` at the eight crossings (k_xloop). pm_cm 61.59 tt, 65.16 ss_cold, 78.77 ss_hot, 55.39 ff_hot (was 56.2, 69.6,
      73.9, 52.6); ota_gain_cmfb -0.04, -0.40, -0.28, -0.04 dB; start-up 2.30 us tt, 2.85 ss_cold;
-     late clock 1.40 tt, 1.55 ss_cold; late bias 2.95 tt, 3.30 ss_cold. Crossings' pm_cm: ff_cold
+     late clock 1.40 tt, 1.55 ss_cold; late bias 2.95 tt, 3.30 ss_cold; at ss_hot and ff_hot
+     start-up 2.90 and 1.95 us, late clock 1.35 and 1.05 us, late bias 3.25 and 2.85 us; start-up
+     at ff 1.9 V -40 C 2.00 us (crossing ff_cold, k_xsu); cm_error -1.44, -3.38, 1.45, 1.81 mV
+     (cmfb, k_fin). Crossings' pm_cm: ff_cold
      51.47 (the row pm_cm_ff_cold; int2's loop in p2 55.89), ff_cold_lv 54.90, ff_cold_phigh
      62.55, ss_cold_plow 54.89, ss_cold_hv 62.56, ff_hot_lv 57.33, ss_hot_plow 71.65; ff_hot_phigh
      gave no figure in time (its operating point took the transient fallback, entry 60).
@@ -470,4 +473,6 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    cycles to reach its periodic state, and at ss_hot int1's output common mode swung to -300 mV
    and was back within 3 mV only near 2 us; the reading there was a 60.5 mV "excursion" and 0%,
    and at tt 21.7% against a rest still drifting by 0.5 mV a cycle. Fix: the kick at 3.56 us, the
-   deck 5.6 us long (build/k_kick2).
+   deck 5.6 us long (build/k_kick2): undershoot 13.3% tt, 9.56% ss_cold, 10.25% ss_hot, 12.62%
+   ff_hot (first excursions 28.1, 22.9, 24.6, 33.2 mV); the row's limit is 23%. Not run at ff 1.9 V
+   -40 C with the kept keeper.
