@@ -47,7 +47,8 @@ rdcc cmc vbcm 1g
 
 xdut vdd 0 outp outn cmc vbcm vcm p1 p1b p2 p2b cmfb
 
-* outputs start off vcm, cmc at its own operating point (the late-clock run starts from nothing)
+* outputs start off vcm and cmc at 0.7 V, within 0.15 V of its operating point at the four corners
+* (0.65-0.85 V); the late-clock run starts from nothing
 .ic v(outp)={vic} v(outn)={vic} v(cmc)={cmc0}
 * one floor conductance in every bench: 1 pA a volt, about a tenth of the smallest diffusion's
 * junction leakage at 125 C
@@ -55,9 +56,6 @@ xdut vdd 0 outp outn cmc vbcm vcm p1 p1b p2 p2b cmfb
 .save v(outp) v(outn) v(vcm) v(cmc) v(vbcm) v(clk) v(vdd)
 .control
 set run = 0
-op
-let cmcv = v(cmc)
-alterparam cmc0 = $&cmcv
 set lost = 0
 foreach start 0.3 -0.3
   let vicv = 0.9 + $start

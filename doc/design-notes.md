@@ -394,7 +394,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
 62. **xschem refused int1_array.sch with exit 10** (`make build`: "Unmatched subcircuit schematic pin
    direction: outp, opin <--> inout"): the pins copied from int1_core.sch were opin, the new symbol's
    inout. Fix: iopin in the schematic.
-63. **E4: the array's column buses were about 54 ohm in series with Cf1** (first drawn core, 0.4 um
+63. **The array's column buses were about 54 ohm in series with Cf1** (first drawn core, 0.4 um
    m2, about 170 um). Sheet resistances from the kit's Magic tech file
    ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, extract styles, mohm/sq typical / high-end /
    low-end): met1 and met2 125 / 145 / 105, met3 and met4 47 / 56 / 38, met5 29 / 36 / 21. Then
@@ -408,7 +408,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    and carry only the input pairs' gate charge. Vias are left out. The cost is area: the column pitch
    goes from 22.06 to 29.0 um, and int1_core from 91,246 um^2 (433.9 x 210.3 um) to 116,839 um^2
    (493.6 x 236.7 um). Extraction stays capacitance only, so no bench sees these resistances.
-64. **E6: LVS is blind to dummies** (`signoff run signoff/int1_core.toml --only lvs` on netlists
+64. **LVS is blind to dummies** (`signoff run signoff/int1_core.toml --only lvs` on netlists
    edited for the test, then restored): with 19 of the array's 32 dummies in its schematic, and one
    of the ota's dummy groups at 3 fingers of the 4 drawn, all three cells still matched, since
    shorted dummies are dropped. So the schematics now hold what is drawn, count for count, by
