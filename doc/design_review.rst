@@ -180,7 +180,7 @@ Review of the first cut
      - Start-up band and late clock
      - The start-up band was mostly ripple and glitches (a 22 mV spike each cycle at ff 1.9 V -40 C, no figure); with a late clock the common modes drifted to 1.76 V and took 27 cycles.
      - high
-     - Common modes read 1 ns before each phase ends, ripple printed apart (meas/startup.py); tg_in's half-size dummies remove the plate step at its cause (design note "D6, int1's output common-mode glitch"); a continuous-time common-mode keeper in cmfb holds the common mode with the clock stopped (design notes "cm_error read at the sampling instants misses at ss_cold" to "Late clock", and "Start-up at ff 1.9 V -40 C gave no figure"); startup bench with a late clock and a late bias current; the bias reference has a clamp.
+     - Common modes read 1 ns before each phase ends, ripple printed apart (meas/startup.py); tg_in's half-size dummies remove the plate step at its cause (design note "int1's output common-mode glitch"); a continuous-time common-mode keeper in cmfb holds the common mode with the clock stopped (design notes "cm_error read at the sampling instants misses at ss_cold" to "Late clock", and "Start-up at ff 1.9 V -40 C gave no figure"); startup bench with a late clock and a late bias current; the bias reference has a clamp.
      - startup, startup_ff_cold, late_clock, late_bias, cm_error, plate_float rows; tests/test_startup.py
      - met: startup 1.85 to 3.60 us, at ff 1.9 V -40 C 2.35 us; late_clock 1.00 to 1.50 us (limit 1.6); late_bias 2.75 to 4.15 us; cm_error -3.01 to 1.85 mV. The keeper costs common-mode margin at ff 1.9 V -40 C: pm_cm_ff_cold 39.1 deg against 45, since met by the keeper of the design note "The common-mode loop underdamped at ff 1.9 V -40 C" (E2)
    * - D7
@@ -215,6 +215,6 @@ Review of the first cut
      - Non-overlap at ff 1.9 V -40 C
      - Crossing ff 1.9 V -40 C: least non-overlap 1.11 ns (limit 1 ns).
      - medium
-     - clkgen's RC non-overlap (design notes "Clocks bench overstated the non-overlap" and "X3, non-overlap margin").
+     - clkgen's RC non-overlap (design notes "Clocks bench overstated the non-overlap" and "Non-overlap margin at ff 1.9 V -40 C").
      - nonoverlap_ff_cold, delay_margin rows; crossings
      - met: 1.53 ns

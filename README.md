@@ -25,7 +25,7 @@ The OTA is a complementary folded cascode with LVT input pairs and gain-boosted 
 integrator runs the same cell at half its bias current. Each integrator's CMFB is switched-capacitor,
 with a weak continuous-time keeper that holds the output common mode while the clock is stopped.
 Cs1 is 4 pF a side, twice the specification's "about 2 pF", so that kT/C and the folded OTA noise
-leave the SNDR row its margin (docs/review.md, D4).
+leave the SNDR row its margin (the review case "Quantisation limit and noise margin" in doc/design_review.rst).
 
 The decimator runs three 20-bit integrators at the bit rate and three combs at the word rate. Its
 code is the sum shifted right by 3 and saturated, so +150 mV (bit density 3/4) reads 16384 and all
@@ -42,12 +42,16 @@ in. The SNDR row is the least of four records with fixed noise seeds (1-4), each
 bench runs the same blocks and the transistor dc deck side by side, three runs at a time.
 
 The first integrator's core (int1_core: its OTA with Cs1, Cf1 and Cg in a common-centroid MIM array
-with a dummy ring) is drawn in Magic by `layout/int1_core.tcl` as one placeable cell: the leaves
-`ota` and `int1_array` (the capacitors and every wire that joins them to the OTA's pins), placed by
-`int1_core` (spice/int1_core.sp). Its extracted netlist (capacitance only) is what every modulator
-bench simulates, in both integrators for the OTA.
+with a dummy ring) is drawn in Magic by `layout/int1_core.tcl` as one placeable cell of two drawn
+leaves: `ota`, and `int1_array`, which holds the capacitors and every wire that joins them to the
+OTA's pins. The parent `int1_core` (`spice/int1_core.sp`) places the two so that the array's join
+pads lie on the OTA's pins, and LVS of the parent checks the joins' polarity. The modulator's benches
+simulate the two leaves extracted (capacitance only), the OTA in both integrators. The loop and
+noise benches break the loop at the boundary between the leaves: the loop bench between the OTA's
+outputs and the array's outp and outn, the noise bench in series with the OTA's n-side input. Drawn
+areas: ota 49,493 um^2, int1_array 84,545 um^2, int1_core 116,839 um^2.
 
-![int1_core as drawn](docs/layout.png)
+![int1_core as drawn](doc/layout.png)
 
 ## Results
 
@@ -109,9 +113,9 @@ that run (127 s alone, 2 cores) and the decim bench 6 s. The dc deck took 277-30
 Drawing and extracting int1_core and its two leaves (`make layout extracted`) takes about 18 s.
 
 Block figures, the crossings, the DC sweep and the project's own rows are in the datasheet
-([docs/datasheet.md](docs/datasheet.md)); the review cases and their state in
-[docs/review.md](docs/review.md); each design failure met, with its cause and fix, in
-[docs/design-notes.md](docs/design-notes.md). What is not met or not built yet is in `signoff/pending`.
+([doc/datasheet.md](doc/datasheet.md)); the review cases and their state in
+[doc/design_review.rst](doc/design_review.rst); each design failure met, with its cause and fix, in
+[doc/design-notes.md](doc/design-notes.md). What is not met or not built yet is in `signoff/pending`.
 
 ## Use
 
@@ -122,19 +126,19 @@ Block figures, the crossings, the DC sweep and the project's own rows are in the
 | `make build` | only the xschem netlists of the leaf cells (`build/xschem/`) |
 | `make layout` | draws ota, int1_array and their parent int1_core into `build/layout/int1_core.gds` (Magic, one script) |
 | `make extracted` | extracts them (`signoff extract`) and merges each transistor's parallel fingers (`build/merged/`), the netlists the benches simulate |
-| `make layout-plot` | renews `docs/layout.png` from the GDS (needs `$PYTHON_EXE` with the klayout module) |
+| `make layout-plot` | renews `doc/layout.png` from the GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make crossings` | each block's bench at the eight crossings of `crossings/crossings.toml`, outside CI (`build/crossings/spec/table.md`) |
 | `make dc-sweep` | the dc deck at six levels of each sign up to -3 dBFS at tt, ss_hot and ff_hot, outside CI (`build/dc_sweep/spec/table.md`) |
 | `make model` | builds the loop model's Icarus testbench (`build/model/caelum_tb`); run it with `vvp build/model/caelum_tb +params=P +input=I +out=O` |
 | `make model-sweep` | the model at the four corners, each with its own block runs: SNDR against level and tone frequency, and recovery from overload, outside CI (`build/model_sweep/spec/table.md`) |
 | `make decim` | the decimator's self-checking bench and reset test (`python3 -m meas.decim`) |
 | `make flow` | the decimator through the stock OpenROAD flow on sky130hd, slow and fast corners with a 5% derate (`python3 -m flow.run`, 2 cores) |
-| `make decim-plot`, `make sinc3-layout-plot` | renew `docs/sinc3_response.png` and `docs/sinc3_layout.png` |
-| `python3 docs/plots.py` | renews the datasheet's curves from the sign-off run's folders (and the SNDR-against-level plot from `make model-sweep`) |
+| `make decim-plot`, `make sinc3-layout-plot` | renew `doc/sinc3_response.png` and `doc/sinc3_layout.png` |
+| `python3 doc/plots.py` | renews the datasheet's curves from the sign-off run's folders (and the SNDR-against-level plot from `make model-sweep`) |
 
 Tools needed, all on PATH: xschem, ngspice, Magic, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD
 with OpenROAD-flow-scripts under `$FLOW_HOME` (and KLayout, which the flow calls), GNU make and patch,
-Python 3 with numpy, pytest and matplotlib (`requirements.txt`; matplotlib only for the plots), and
+Python 3 with numpy, pytest, pytest-xdist (the tests run on four workers) and matplotlib (`requirements.txt`; matplotlib only for the plots), and
 `signoff`, the project's
 sign-off command, with the SKY130 kit under `$PDK_ROOT` (sky130A). `signoff run` ends with its
 verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
@@ -157,4 +161,4 @@ the Python packages with pip, then calls `make test`.
 | `tests/` | tests of the scripts (`tests/cases/` holds inputs written here), and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations, the copied locked limits and the pending list |
 | `crossings/` | the crossing corners that `make crossings` adds to the sign-off configuration |
-| `docs/` | the datasheet, the review cases, the design notes, and the scripts that draw the plots |
+| `doc/` | the datasheet, the review table (`design_review.rst`), the design notes, and the scripts that draw the plots |

@@ -24,7 +24,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
 5. **Start-up row missed at tt: err_end_mv 20.1.** Both common modes settle by about 2 us after
    the ramp, but int2's output common mode is knocked down by the comparator's common-mode kickback
    (kickback_cm_mv 23 at tt on the comp bench) at every strobe, to 0.880 V against 0.900 V.
-   Fix: the comparator's preamp (entry 9); startup at tt then 2.51 us with 13.1 mV at the end.
+   Fix: the comparator's preamp (the entry "Comparator common-mode kickback 23 mV on y2"); startup at tt then 2.51 us with 13.1 mV at the end.
 6. **OTA-side switch Ron 559 ohm at ss_cold** (switches bench, 0.7-1.0 V, row ron_ota <= 500): the
    PMOS was sized for 0.8 V, but vcmi came out at 0.98 V, where the NMOS is weak. Fix: PMOS 36 um
    (was 24), dummy 18 um: 401 ohm at ss_cold.
@@ -103,7 +103,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    (ota_dc at tt on a patched copy: 87.86 dB, the clean figure): a slip in ota.sch alone leaves the
    layout as it was. Fix: the patch makes the same slip in the layout script's device table and its
    build is `make build layout`; on a copy the gain fell to 67.35 dB at tt.
-27. **ota_dc's operating point failed at ff 1.7 V -40 C** (X2; "timestep too small" after gmin and
+27. **ota_dc's operating point failed at ff 1.7 V -40 C** (the review case "ota_dc's operating point at ff 1.7 V -40 C"; "timestep too small" after gmin and
    source stepping near vod = -0.05 V). The bench held vod with a unity-gain fixture of ideal
    sources through 1 kohm, a loop of the OTA's full gain, which Newton could not enter from zero;
    successive .op calls also failed where a single one passed. Fix: fixture gain 0.05 (loop gain
@@ -132,10 +132,10 @@ Each entry names the run that showed it (bench and corner, schematic unless said
 33. **Gain 80.5-80.9 dB at ff 1.7 V 125 C after resizing** (core_dc, ff_hot_lv): the p booster's
    mirror load (pfet_01v8_lvt W 4 L 1 at 20 uA) had 0.46 V vdsat against 0.54 V of room below vdd at
    the p cascode gate, so the booster lost its gain. Fix: W 16: 84.7 dB (83.2 with the clocked
-   cmfb in the final sizes). X1's own cause, the p cascode at 0.22 V vds, was eased by W 360 (was
+   cmfb in the final sizes). The own cause of the review case "Gain at ff 1.7 V 125 C", the p cascode at 0.22 V vds, was eased by W 360 (was
    200) at 140 uA.
 34. **Raising vrp by 40 mV to give the p cascode more drain** (MRP1 W 8) made ff_hot_lv worse
-   (78.8 dB): the sources fell to 0.09 V of margin and lost ro. Reverted (an X1 attempt).
+   (78.8 dB): the sources fell to 0.09 V of margin and lost ro. Reverted (an attempt at the review case "Gain at ff 1.7 V 125 C").
 35. **pm_int1 61 deg in p1 at ff_hot** (loop) with the p booster's crossover (115 MHz) below int1's
    p1 crossover (152 MHz). The p cascode at L 0.35 gave 66 deg but 80.0 dB at ff_hot_lv; booster
    tails 120 uA gave 63 deg but 79.5 dB (mirror headroom). Fix: sources at L 1 (W 365, drain
@@ -161,7 +161,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    200-400 MHz) gives 72.2 deg at 100 ohm and 77.8 deg at 200 ohm, but costs settling (31.90 / 33.31 ns
    at ss_hot) and noise (14.92 / 15.32 uV at ff_hot, the folded part 7.95 -> 10.2 / 10.8 uV, since the
    load no longer rolls the output noise off above the zero). Not adopted: it only pays once the
-   settling of entry 37 is mended (then about 50-100 ohm buys 4-9 deg).
+   settling of the entry "Settling 30.64 ns at ss_hot against the 30 ns aim" is mended (then about 50-100 ohm buys 4-9 deg).
 39. **Every loop row "not measured" on the drawn core** (loop, ss_hot, extracted: "loop gain 3.54e-27
    at 1e+04 Hz: no gain to cross over with"). signoff renames a probe path such as xdut.x1.n to the
    drawn netlist's xdut.x1_n only where the drawn cell's instance stands in the deck itself; the bench
@@ -190,13 +190,13 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    five crossings. The startup deck's own waveforms agree: 0.65 ns (p2d to p1) and 0.76 ns (p1d
    to p2) at ff_cold, 0.85/1.00 ns at tt. Fix: the bench now hangs the real cells (tg_in, tg_ota,
    tg_small, cmfb, as integrator1/2 use them) plus 40 fF of routing a line on each phase line.
-43. **X3, non-overlap margin** (clocks). The long-L inverter pair (L 0.8) spread 2.06:1 over the
+43. **Non-overlap margin at ff 1.9 V -40 C** (clocks). The long-L inverter pair (L 0.8) spread 2.06:1 over the
    corners (0.70-1.43 ns); a gate-delay chain long enough for 1.3 ns at ff would give 2.7-2.9 ns at
    ss. An RC of res_high_po into a MIM capacitor spread as much (ss res/cap high pair with ss
    transistors in the corners): 1.14-2.39 ns for 20 k and 5x5 um. Fix: res_high_po W 0.35 L 23
    (about 21 kohm) into an nfet_01v8 gate capacitor (W 4 L 2, about 70 fF, which spreads little),
    between two plain inverters: 1.55-2.58 ns over the four corners and eight crossings.
-44. **D6, int1's output common-mode glitch** (startup at ff_cold, schematic: y1 CM -22.1 mV for
+44. **int1's output common-mode glitch** (startup at ff_cold, schematic: y1 CM -22.1 mV for
    0.14 ns, 1.9 ns after each clock fall; tt -12.3 mV). Cause, from the startup deck's waveforms:
    when p1d opens, tg_in's channel charge lands on the bottom plate of Cs1, and with the top plate
    already open both plates float and step together by -120 mV (common mode). p2 then joins the
@@ -258,7 +258,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    the keeper only adds gates on the outputs). pm_cm (loop bench) 75.37 deg at tt, 82.04 at ss_cold,
    against 90.16-92.67 deg at tt without the keeper (int1 in p2, where only the 67 fF sense
    capacitors carry the CM loop's proportional path, loses 17 deg to the keeper's integrating
-   path). Row >= 45 met; a weaker keeper would give some back at the cost of entry 45's margin.
+   path). Row >= 45 met; a weaker keeper would give some back at the cost of the margin of the entry "cm_error read at the sampling instants misses at ss_cold".
 49. **Start-up at tt 4.75 us against 2.8 us before the keeper** (startup, tt, extracted core; limit
    5 us): the common modes settle by 3.6 us, then int2's output common mode dips by 24 mV for about
    0.4 us near 5.6 us. A copy of the run with the keeper's outputs taken off cmc shows no dip and
@@ -275,7 +275,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    (diode MKBD, L 20 W 4, with the two L 20 tails, about 97 um^2 of gate) follows vdd up the ramp
    and is then discharged by the reference nfet's tens of nA alone. At ff -40 C it reached the
    tails' threshold only at 6.3 us; the tails then switched on, the mirror node kd rose from 0.14 to
-   0.62 V within 0.3 us and the keeper's current stepped into cmc. This is also the dip of entry 49
+   0.62 V within 0.3 us and the keeper's current stepped into cmc. This is also the dip of the entry "Start-up at tt 4.75 us against 2.8 us before the keeper"
    (tt, 5.6 us).
    - Attempt 1: MKBD and both tails at L 4 (W unchanged). The same ff -40 C run settles 1.75 us
      after the ramp's end, kb at its operating point by 2.3 us (L 2: 1.85 us). In the sign-off run
@@ -318,9 +318,9 @@ Each entry names the run that showed it (bench and corner, schematic unless said
      capacitor slows the SC refresh (attempt 5). So with this keeper the row stayed unmet at 39.1
      deg. Correction: a source resistor costs I R of headroom only in series with a shared tail.
      Between the sources of split tails (a tail on each source of a pair) it carries no current at
-     balance and costs none; that keeper is entry 59, which meets the row.
+     balance and costs none; that keeper is the entry "The common-mode loop was underdamped at ff 1.9 V -40 C", which meets the row.
 51. **ota_dc's operating point failed again at ff 1.7 V -40 C** (row ota_gain_ff_cold_lowvdd,
-   `signoff run signoff/caelum.toml` after entry 50's keeper change: "Transient op failed" at the
+   `signoff run signoff/caelum.toml` after the keeper change of the entry "Start-up at ff 1.9 V -40 C gave no figure": "Transient op failed" at the
    stand-in point vod = -0.10 V only; the same bench converged with the L 20 keeper). The keeper's
    nodes carry tens of nA through long devices, and with the cmfb's floating plates the 1e12 ohm
    floor left the Newton iteration too little to hold on to. Fix in the bench: rshunt 1e10 ohm. All
@@ -359,14 +359,14 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    adds the kit's subcircuit of each sky130_fd_sc_hd cell that a deck names, from the kit's library.
 57. **The noise bench's operating point failed at ff -40 C** (crossings ff_cold, ff_cold_lv and
    ff_cold_phigh of `make crossings`: "Transient op failed", nan on every node at ff 1.7 V -40 C).
-   As in entry 51, the cmfb keeper's nA nodes left the Newton iteration too little to hold on to.
+   As in the entry "ota_dc's operating point failed again at ff 1.7 V -40 C", the cmfb keeper's nA nodes left the Newton iteration too little to hold on to.
    Fix in the bench: rshunt 1e9 ohm (1e10 mended ff_cold only). The noise at tt is 10.47 uV either
    way, and the three crossings give 9.65, 9.65 and 8.71 uV (`signoff sim crossings/crossings.toml
    noise`, those corners and tt).
 58. **The cmfb bench's operating point does not converge at ss 1.7 V -40 C with the passives low**
    (crossing ss_cold_plow, `signoff sim crossings/crossings.toml cmfb`): gmin and source stepping
    fail, and ngspice's transient fallback ran 24 minutes without ending. A floor conductance of
-   1 Gohm, as in the noise bench (entry 57), makes it fail at once instead, and moves tt's cm_error
+   1 Gohm, as in the noise bench (the entry "The noise bench's operating point failed at ff -40 C"), makes it fail at once instead, and moves tt's cm_error
    from -1.25 to -2.34 mV (the keeper's nA nodes load on it), so it was not kept. Not mended: the
    cmfb row has no figure at that crossing. The modulator itself starts there from its supply ramp
    (start-up 3.60 us, late clock 1.35 us in the crossings table).
@@ -471,7 +471,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    supply-ramp deck and were not rerun.
 68. **The common-mode loop was underdamped at ff 1.9 V -40 C** (pm_cm_ff_cold, 39.1 deg with entry
    50's keeper; a kick of 20 uA for 10 ns into each of int1's outputs with the clocks running left a
-   sampled undershoot of 36% there against 16% at tt). Cause as in entry 50: the keeper is an
+   sampled undershoot of 36% there against 16% at tt). Cause as in the entry "Start-up at ff 1.9 V -40 C gave no figure": the keeper is an
    integrator into cmc beside the sense capacitors' proportional path, so its zero sits at
    gm / (2 pi 67 fF) per pair device, and a subthreshold pair's gm rises as kT/q falls. Fix:
    split tails with degeneration. Each pair gets a tail on each source (four pfets L 8 W 0.42 from
@@ -488,7 +488,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
      coupled up to vdd by the pfet gates during the ramp, was discharged by its reference alone from
      1.70 V at 1.0 us to 0.61 V at 4.75 us; only then did the 15 nA tails charge the pairs' sources
      (with their n-wells) from 0.05 V to 1.48 V, and at 6.7 us the mirror node kd rose from 0.17 to
-     0.47 V and the keeper's current stepped into cmc: the dip of entries 49 and 50, later.
+     0.47 V and the keeper's current stepped into cmc: the dip of the entries "Start-up at tt 4.75 us against 2.8 us before the keeper" and "Start-up at ff 1.9 V -40 C gave no figure", later.
    - R 3 Mohm: pm_cm 61.58 deg at ff_cold (k_r3m), 68.19 tt, 82.38 ss_hot (k_l3m_a); late clock
      1.60007 us at ss_cold (row 1.6; k_su3m). The keeper's gain near balance also drives the return
      from a held clock.
@@ -516,7 +516,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
      (cmfb, k_fin). Crossings' pm_cm: ff_cold
      51.47 (the row pm_cm_ff_cold; int2's loop in p2 55.89), ff_cold_lv 54.90, ff_cold_phigh
      62.55, ss_cold_plow 54.89, ss_cold_hv 62.56, ff_hot_lv 57.33, ss_hot_plow 71.65; ff_hot_phigh
-     gave no figure in time (its operating point took the transient fallback, entry 60).
+     gave no figure in time (its operating point took the transient fallback, the entry "Floor conductances differed by bench").
    In subthreshold gm R / 2 = I R / (2 n kT/q), so the degeneration that takes the zero down and
    the I R that a full swing puts on one tail are the same quantity: the pm rows want it large, the
    ota_gain_cmfb row at ss 1.7 V -40 C small, and late_clock wants the keeper's gain near balance.
@@ -539,7 +539,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    not allow with these tails. Open: a keeper whose pairs' current falls at cold, or
    whose tails keep their drain voltage under a swing.
 69. **Floor conductances differed by bench** (rshunt 1e12 in loop and core_dc, 1e10 in ota_dc and
-   model_ota, 1e9 in noise, none in cmfb), and the 1e9 floor moved the keeper's nA nodes (entry 58:
+   model_ota, 1e9 in noise, none in cmfb), and the 1e9 floor moved the keeper's nA nodes (the entry "The cmfb bench's operating point does not converge at ss 1.7 V -40 C with the passives low":
    cm_error -1.25 -> -2.34 mV at tt). One floor now, 1e12 ohm, in every bench with an operating
    point (loop, core_dc, ota_dc, model_ota, noise, cmfb, kick); the whole-modulator decks start
    from a zero supply and carry none. Check against junction leakage at 125 C (a deck of single
@@ -549,9 +549,9 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    floor passes 0.9 pA at 0.9 V (1.9 pA at 1.9 V), a quarter to a tenth of the smallest junction on
    any node it touches: every cmfb plate and keeper node holds at least one such diffusion. The 1e9
    floor passed 0.9 nA, a hundred times the junction and 2-5% of a keeper tail.
-   Operating points with this floor and entry 59's keeper (run logs of k_fin, k_fin_od, k_xloop):
+   Operating points with this floor and the keeper of the entry "The common-mode loop was underdamped at ff 1.9 V -40 C" (run logs of k_fin, k_fin_od, k_xloop):
    loop at the four corners and at seven crossings, ota_dc (all 21 stand-in points, the one at vod
-   -0.505 V included, which with the 3 Mohm keeper of entry 59 fell to the transient fallback and
+   -0.505 V included, which with the 3 Mohm keeper of the entry "The common-mode loop was underdamped at ff 1.9 V -40 C" fell to the transient fallback and
    came back at -0.147 V) and startup at the four corners converge by Newton or gmin stepping on
    their own. Still on the transient fallback: the cmfb bench's first `op` at ss_cold (both phases'
    plates floating while clkgen rests; its transients' own operating points converge), and the loop
@@ -564,7 +564,7 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    p1 removes most of it before int2's first read (+2.0 mV there, -3.6 mV one cycle later), so the
    largest read was the undershoot itself. Fix: the first excursion is the continuous common mode's
    farthest point from rest between the kick and the first read; the undershoot stays a sampled
-   read. The same run then reads 23.05 mV and 15.45%, beside review case E2's 16% at tt on the
+   read. The same run then reads 23.05 mV and 15.45%, beside the 16% at tt of the review case "Common-mode loop underdamped at ff 1.9 V -40 C" on the
    old keeper. Tests: a known answer of either sign, a same-side return, an
    excursion later than the first read, a spike between reads, missing and garbled files.
 71. **The kick landed in the start from the operating point** (kick, ss_hot and tt, k_fin, kick at
@@ -575,3 +575,16 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    deck 5.6 us long (build/k_kick2): undershoot 13.3% tt, 9.56% ss_cold, 10.25% ss_hot, 12.62%
    ff_hot (first excursions 28.1, 22.9, 24.6, 33.2 mV); the row's limit is 23%. Not run at ff 1.9 V
    -40 C with the kept keeper.
+72. **The loop bench's booster probes named nets that no longer existed** (loop, tt, build/m_loop,
+   first run after int1_core became a parent of two leaves: "lg_boost_n_int1_p1.dat: the loop's
+   feedback is positive at the lowest frequency"). The probes still named the ota inside the old
+   core (xc1.x1.gnbp), and ngspice made new, unconnected nodes of those names without a word, so
+   the booster loops were probed on nothing. Fix: the probes name the ota leaf the bench places
+   (xo1.gnbp and the like): pm_int1 67.32 deg, pm_boost 58.27 deg at tt.
+73. **The cmfb bench's free operating point fell to the transient fallback at ss_cold** (cmfb,
+   ss_cold, split-tail keeper: gmin and source stepping failed; nodesets on outp, outn and cmc,
+   and more gmin and source steps, in copies of the deck did not help). The bench ran `op` only to
+   start cmc at its operating point; every run then starts from .ic on the outputs and cmc, and
+   those operating points converge. The free op at tt, ss_hot and ff_hot gives cmc 0.71, 0.85 and
+   0.71 V (0.65 V at ss_cold by the fallback). Fix: the free op is gone and cmc starts at 0.7 V;
+   the figures are read after 35 cycles, where the start no longer shows.
