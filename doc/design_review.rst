@@ -147,7 +147,7 @@ Review of the first cut
      - high
      - int1_core has ports for a loop break (the OTA's inputs and outputs apart from the Cf1 plates: osump, osumn, ooutp, ooutn), joined in spice/integrator1.sp; every int1 bench instantiates int1_core (loop, noise, ota_dc, core_dc; settle and dc through integrator1). int2's load in the loop bench is integrator2.sp's Cl2.
      - benches/loop.sp, noise.sp, ota_dc.sp, core_dc.sp; signoff's note on each run names the extracted cells
-     - fixed: the sign-off run simulates int1_core extracted in every one of these benches (design notes "Every loop row not measured on the drawn core", "Booster crossovers halved on the drawn core" and "Extracted transients three times slower than the schematic")
+     - fixed, then superseded: the loop-break ports split the drawn cell into two islands (E1); the loop and noise benches now break the loop between int1_core's two drawn leaves, and every other int1 bench includes the parent's level (design notes "Every loop row not measured on the drawn core", "Booster crossovers halved on the drawn core", "Extracted transients three times slower than the schematic" and "int1_core was two islands")
    * - D2
      - The DC estimate's definition
      - dc.err_pct added (g/a1) mean(y2); +-150 mV is an exact 3/4 bit density, so two held inputs barely test the loop.
@@ -194,9 +194,9 @@ Review of the first cut
      - Two document folders
      - doc/ and docs/ both held review documents.
      - low
-     - One docs/ folder; this file holds both reviews.
+     - One docs/ folder held both reviews.
      - this file
-     - fixed
+     - superseded by E8: the one folder is doc/, with this table at the name the specification gives
    * - X1
      - Gain at ff 1.7 V 125 C
      - Crossing ff 1.7 V 125 C: ota_gain 79.84 dB (p cascode at 0.224 V vds against 0.160 V vdsat at +0.5 V out).

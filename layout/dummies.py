@@ -1,12 +1,3 @@
-"""Compares the shorted dummies of a schematic netlist with those of its cell's extracted netlist.
-
-LVS drops shorted dummies, so it does not see their count. A dummy is a MOS whose drain, gate and
-source share one net, or a capacitor whose two plates do. Both sides are counted in fingers
-(nf, m and mult multiply) by model, net, bulk, length and finger width, and must agree.
-
-    python3 layout/dummies.py build/xschem/ota.spice build/extracted/ota.spice
-"""
-
 import re
 import sys
 from collections import Counter
@@ -44,6 +35,8 @@ def parameters(text):
     return found
 
 
+# lvs drops shorted dummies, so their count is compared here: a mos with drain, gate and
+# source on one net, or a capacitor with both plates on one, counted in fingers
 def dummies(text):
     """Counter of dummy fingers: (kind, model, net, bulk, l, w a finger) -> fingers."""
     count = Counter()

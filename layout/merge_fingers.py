@@ -1,14 +1,3 @@
-"""Merges the parallel fingers of each transistor in an extracted netlist into one device.
-
-Magic extracts a multi-finger transistor as one device a finger, which makes the whole-modulator
-transients about three times slower than the schematic. Fingers that share gate, bulk, model,
-length and width, and join the same two nets (in either order), become one device with the summed
-width, nf set to the finger count, and the junction areas and perimeters summed side by side.
-Capacitors, resistors and every other line pass unchanged.
-
-    python3 layout/merge_fingers.py build/extracted/ota.spice build/merged/ota.spice
-"""
-
 import re
 import sys
 from pathlib import Path

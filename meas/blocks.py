@@ -1,10 +1,3 @@
-"""The model's parameters from block runs on transistors: the otas' transfer, the coefficients, settling.
-
-Coefficients come from a regression over the cycles of one run, each cycle's change of state against
-what it integrated: y1[n+1] - y1[n] = a1 u[n] - b1 d[n] - g y2[n] + c1, and the same for the second
-integrator without the resonator. The bit alternates, so the DAC term and the input terms are apart.
-"""
-
 import re
 
 import numpy as np
@@ -68,6 +61,8 @@ def cycle_edges(time, phase):
     return edges, float(np.median(np.diff(edges)))
 
 
+# each cycle's change of state against what it integrated, y1[n+1] - y1[n] = a1 u[n] - b1 d[n]
+# - g y2[n] + c1; the bit alternates, so the dac and input terms come apart
 def regression(deltas, terms, names):
     """Least-squares coefficients of deltas on the columns of terms, with an offset; and the rms residual."""
     matrix = np.column_stack([*terms, np.ones(len(deltas))])

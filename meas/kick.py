@@ -1,12 +1,3 @@
-"""Undershoot of int1's output common mode after a common-mode kick, read where the next stage samples it.
-
-The common mode is read 1 ns before each fall of p1, where the second integrator takes its sample.
-Its rest value is the mean of the reads in the `--rest` seconds before the kick. The kick's first
-excursion is the continuous common mode's farthest point from rest between the kick and the first
-read after it; the undershoot is the farthest read on the other side of rest after the kick, as a
-percentage of the first excursion (0 when the return never crosses rest).
-"""
-
 import argparse
 import sys
 from pathlib import Path
@@ -40,7 +31,7 @@ def undershoot(time, phase, cm, kick, rest=0.5e-6, least=1e-3, after=8):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="common-mode undershoot after a kick")
     parser.add_argument("kick", help="the kick's start, s")
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--file", default="kick.dat", help="the run's file: time, cm, p1")

@@ -1,12 +1,3 @@
-"""The model and agree command benches: block runs on transistors at this corner give every parameter
-of the modulator's real-number model, which then runs in Icarus.
-
-model: the SNDR of a -6 dBFS tone and the largest integrator state under a -3 dBFS tone.
-sweep (outside CI): SNDR against level and tone frequency, and recovery from overload.
-agree: the dc deck on transistors and the model on the same +-150 mV inputs, recovered by the same
-definition (the bit count corrected by the first integrator's change of state).
-"""
-
 import argparse
 import math
 import os
@@ -295,7 +286,7 @@ def sweep_bench(folder, params):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="model, agree and sweep command benches")
     parser.add_argument("bench", choices=["model", "agree", "sweep"])
     args = parser.parse_args(argv)
     try:

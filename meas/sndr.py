@@ -1,12 +1,3 @@
-"""SNDR of a modulator's bit stream and its largest integrator state, from the model's output.
-
-The record is the model's output (one `d y1 y2` line a cycle, d as 1 or 0) or a bit file (one 1 or 0
-a line). After the settling skip, `points` bits are windowed (periodic Hann) and transformed. The
-signal is the tone's bin +-3, the noise and distortion every other bin from 3 up to the band edge (bins
-0-2, DC, are left out). The tone must lie on an odd bin of the record, so that it is coherent and its
-power stays inside its own bins. peak_state_v is the largest |y1| or |y2| over the whole record.
-"""
-
 import argparse
 import math
 import sys
@@ -111,7 +102,7 @@ def dc_input(path, volts, cycles):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="SNDR and largest state of a bit stream")
     parser.add_argument("record", help="model output (d y1 y2 a line) or bit file")
     parser.add_argument("--bin", type=int, help="tone bin of the record; without it, peak_state_v only")
     parser.add_argument("--skip", type=int, default=SKIP, help="settling cycles left out")

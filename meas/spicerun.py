@@ -1,9 +1,3 @@
-"""Running a bench deck inside a command bench, through the sign-off's header and netlist.
-
-The deck is written to its own folder with the corner's header and the cells' netlist included after
-its title, and its own relative includes made absolute, as the sign-off does for a deck bench.
-"""
-
 import os
 import re
 import subprocess
