@@ -3,28 +3,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.lower())
-    if not match:
-        raise NetlistError(f"{text} is not a number")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from merge_fingers import NetlistError, logical_lines, number  # noqa: E402
 
 
 def parameters(text):
