@@ -64,9 +64,10 @@ va2p f2p2 a2p dc 0 ac 0.5
 va2n f2n2 a2n dc 0 ac -0.5
 rf2p a2p sum2n 1meg
 rf2n a2n sum2p 1meg
-* one floor conductance in every bench: 1 pA a volt, about a tenth of the smallest diffusion's
-* junction leakage at 125 C
-.option rshunt=1e12
+* floor conductance 10 Gohm, the one bench off the 1e12 floor of the others: at ss_cold with the
+* split-tail keeper its transfer's operating points fail at 1e12 (transient op, timestep too small)
+* and converge at 1e10; 0.1 nA a volt is still under a keeper tail's 20-50 nA by two decades
+.option rshunt=1e10
 
 .control
 set wr_singlescale

@@ -449,13 +449,23 @@ array of 15.6 um cap_mim_m3_1 units with a ring of 32 dummies, is drawn by `layo
 capacitors, their buses and every wire that joins them to the OTA's pins, up to landing pads on
 those pins), in `int1_core` (493.6 x 236.7 um, 116,839 um^2). The array's column buses are 2.4 um m4
 (at most 3.4 ohm, 4.0 ohm at the kit's high-end sheet resistance) and its collected lines 3.0 um m3
-(at most 4.0 ohm, 4.8); design notes entry 63. `signoff run signoff/int1_core.toml` runs Magic and
+(at most 4.0 ohm, 4.8), by the hand calculation of the design note "The array's column buses were about
+54 ohm in series with Cf1". `signoff run signoff/int1_core.toml` runs Magic and
 KLayout DRC, LVS of the three cells against their schematics (int1_core's is spice/int1_core.sp)
 and the core's own gain (core_gain) on the extracted netlist: SIGNOFF PASS on 2026-12-24
 (05:30-05:34 UTC, 239 s): zero DRC errors, LVS matched (ota 68 devices and 10 ports, int1_array 90
 and 11, int1_core 158 and 16), core_gain 85.63 dB at ff_hot, 86.41 at ss_cold, 85.67 at ss_hot and
 89.94 at tt (extracted), and both planted layout faults caught by LVS: a Cf1 unit drawn as a dummy
 (int1_array), and the OTA's output joins swapped (int1_core).
+
+Every wire of the four joins between the array and the OTA lies in `int1_array`, and the parent
+draws none, so the two leaves placed side by side are the parent. The modulator's sign-off
+(signoff/caelum.toml) lists the two leaves and simulates each extracted; its decks include the
+parent's level, `spice/int1_core.sp`. The loop bench breaks int1's loop at the boundary between the
+leaves, between the OTA's outputs and the array's outp and outn, and the noise bench puts its noise
+source there in series with the OTA's n-side input. Extracting the two leaves apart gives 6,606 fF
+of wiring against 6,361 fF for the parent; on the four joined nets they agree within 1.5%, and the
+rest is on vss.
 
 ![int1_core layout](layout.png)
 
