@@ -104,7 +104,7 @@ Review of the plan
      - medium
      - Agreement is a bench of its own; each transient is timed at the slowest corner.
      - README benchmark line
-     - agree is its own command bench, so the resonator fault reruns no dc deck; the README records each bench's time: CI took 47 minutes (aim 30, not met), the model bench 705-747 s and agree 603-829 s a corner under that load
+     - not met: the model bench's block runs start from their operating point (13m20s to 3m49s at tt on a shared machine), but on this machine the spec group of the clean-clone ``.ci/run`` of 2026-12-24 07:38 UTC (commit 87027bc), stopped in its faults took 5161 s, led by the dc decks (15.5-22.2 minutes each) and agree (20.8-25.6 minutes); listed in signoff/pending (ci_time)
    * - R12
      - A model fault that moved nothing
      - A planted fault of OTA2 at a quarter bias moves neither SNDR nor agreement, since int2's errors are shaped by int1's gain.
@@ -218,3 +218,88 @@ Review of the first cut
      - clkgen's RC non-overlap (design notes "Clocks bench overstated the non-overlap" and "Non-overlap margin at ff 1.9 V -40 C").
      - nonoverlap_ff_cold, delay_margin rows; crossings
      - met: 1.53 ns
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 7 30 20 30
+
+   * - Case
+     - Title
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - E1
+     - int1_core drawn as two islands
+     - The drawn int1_core labelled the OTA's pins as ports of their own (osump, osumn, ooutp, ooutn), joined to the array only by net names in spice/integrator1.sp: osump at about (95.8, -88.3) um against the array's sump line at y = 38.7 um from x = 222 um, ooutp at (94.8, 43.4) um against the outp bus at y = -162.3 um. The cell could not be placed, about 250 um of summing-node wire and 115-200 um of output wire were in no extracted netlist, and LVS could not see a swapped input or output pair.
+     - high
+     - One script draws three cells: the leaves ota and int1_array, and their parent int1_core (spice/int1_core.sp), which places them so that the array's join pads lie on the OTA's pins. Every wire of the four joins is drawn in int1_array, so the two leaves side by side carry the same wires as the parent. signoff/caelum.toml lists the leaves only and the decks include the parent's level; the loop and noise benches break the loop between the OTA leaf and the array leaf, at the OTA's outputs (loop) and in series with its n-side input (noise). A second planted layout fault swaps the OTA's output joins.
+     - ``signoff run signoff/int1_core.toml``: DRC and LVS of ota, int1_array and int1_core, core_gain on the parent's extraction, faults layout_cf1_unit_on_dummy.patch and layout_outputs_swapped.patch, each caught by lvs
+     - met: ``signoff run signoff/int1_core.toml`` gives SIGNOFF PASS (2026-12-24 05:30 UTC): zero DRC errors, LVS matched (ota 68 devices, int1_array 90, int1_core 158 and 16 ports), core_gain 85.63-89.94 dB extracted, both layout faults caught by lvs; in the clean-clone ``.ci/run`` of 2026-12-24 07:38 UTC (commit 87027bc), stopped in its faults pm_int1 65.5-69.3 deg and noise 8.62-12.70 uV with the loop broken between the leaves
+   * - E2
+     - Common-mode loop underdamped at ff 1.9 V -40 C
+     - pm_cm_ff_cold stood at 39.1 deg (row 45) and was recorded as out of reach, although attempts had met it and missed only rows of the project's own. A 20 uA, 10 ns kick into each int1 output gave a 36% undershoot of the sampled common mode at ff 1.9 V -40 C against 16% at tt.
+     - high
+     - The keeper's tails are split, one on each source of each pair, with a 1 Mohm res_high_po between the sources (no current at balance, so no headroom is lost); the tails are L 8, and their gate node is held by 0.2 pF so that the keeper does not switch on late in a start-up. The out-of-reach records are removed. The kick is a bench of its own with the row cm_kick (at most 23%, the step response of a 45 deg loop). The design note "Start-up at ff 1.9 V -40 C gave no figure" now says that a source resistor costs I R of headroom only in series with a shared tail.
+     - pm_cm, pm_cm_ff_cold and cm_kick rows; the loop bench at the eight crossings (``signoff sim crossings/crossings.toml loop``); design note "The common-mode loop was underdamped at ff 1.9 V -40 C"
+     - met in the clean-clone ``.ci/run`` of 2026-12-24 07:38 UTC (commit 87027bc), stopped in its faults: pm_cm 61.4 (tt), 65.2 (ss_cold), 78.6 (ss_hot), 55.2 deg (ff_hot), pm_cm_ff_cold 51.3 deg, cm_kick 9.7-13.0 %; at the crossings (loop bench alone, before the leaves were joined) 51.5-71.7 deg at seven of eight, ff_hot_phigh without a figure (listed in signoff/pending). The 55 deg aim is missed at ff_hot and ff 1.9 V -40 C
+   * - F1
+     - Keeper zero near the common-mode crossover
+     - The plan allowed the keeper's zero 3x above or below the common-mode crossover. A two-pole loop with the keeper's doublet gives -15 to +14 deg with the zero 3x above, and 47-62 deg with it 3x below.
+     - medium
+     - The plan's rule is now a zero at least 10x below the crossover at every corner and crossing, with 55 deg aimed at.
+     - hand estimate of the zero from each corner's operating point, against the loop bench's crossover (design note "The common-mode loop was underdamped at ff 1.9 V -40 C")
+     - not met: the zero sits 1.5-4.7 times below the crossover at the four corners by hand estimate; the pm rows are met; listed in signoff/pending (keeper_zero)
+   * - E3
+     - Late-bias record too short
+     - The late-bias record ended at t_bias + 5 us, so a start-up slower than about 4.5 us printed no figure instead of a number above the 5 us row.
+     - medium
+     - The record runs 8 us past the bias current's arrival, so a start-up of up to about 7.5 us reads as a number.
+     - late_bias row (startup bench)
+     - met: late_bias 2.55-3.25 us in the clean-clone ``.ci/run`` of 2026-12-24 07:38 UTC (commit 87027bc), stopped in its faults
+   * - E4
+     - Column buses in series with Cf1
+     - The array's 0.4 um m2 column buses (about 170 um, about 54 ohm each) sat in series with Cf1, on an extraction of capacitance only, while pm_int1 kept 3.4 deg of margin at ss_hot_plow.
+     - medium
+     - The column buses are 2.4 um of m4 and the lines that collect them 3.0 um of m3: 3.36 and 4.04 ohm typical, 4.00 and 4.81 ohm at the kit's high end, by hand calculation from the sheet resistances of the kit's Magic tech file.
+     - design note "The array's column buses were about 54 ohm in series with Cf1"; DRC and LVS of int1_array
+     - done by hand calculation: every bus under 5 ohm; the summing-node joins, which carry only the input pairs' gate charge, are 12 ohm. Extraction stays capacitance only, so no bench simulates these resistances
+   * - E5
+     - Floor conductances by bench, operating points on the fallback
+     - The floor conductance was 1e12, 1e10 or 1e9 ohm by bench and moved the keeper's nA nodes (cm_error -1.25 to -2.34 mV at tt); the cmfb bench had no operating point at ss_cold_plow; the loop and cmfb benches' operating points converged only by ngspice's transient fallback on a clean clone.
+     - medium
+     - One floor, 1e12 ohm, in every bench with an operating point: 0.9 pA at 0.9 V against 2.2 pA (p+) and 8.2 pA (n+) of leakage at 125 C in the smallest switch diffusion on the nodes it touches. The keeper's tail gate is held by a capacitor, and the cmfb bench starts its runs from an initial condition instead of a free operating point that fell to the fallback at ss_cold.
+     - signoff's notes on every run of the sign-off; design notes "Floor conductances differed by bench" and "The cmfb bench's free operating point fell to the transient fallback at ss_cold"
+     - partly met: one floor, 1e12 ohm, in every bench but model_ota, which keeps 1e10 because its operating points fail at ss_cold at 1e12 (found in the clean-clone ``.ci/run`` of 2026-12-24 07:38 UTC (commit 87027bc), stopped in its faults); the cmfb bench's free op is gone; cmfb at ss_cold_plow and loop at ff_hot_phigh were run at the crossings only while that run held the cores and timed out without a figure (signoff/pending)
+   * - E6
+     - LVS blind to the dummy count
+     - Shorted dummies are dropped before LVS compares, so a schematic with fewer dummies than drawn (21 against 32, or 19 against 32 in a test) still matched.
+     - low
+     - The schematics hold what is drawn, count for count (int1_array's 32 units; the OTA's 60 dummy fingers as MD1-MD8), and ``make extracted`` runs layout/dummies.py, which compares the shorted dummies of schematic and extraction by model, net, L and finger width and fails on any difference.
+     - layout/dummies.py with tests/test_dummies.py; ``make extracted``
+     - met: 60 dummies in the OTA and 32 in int1_array, as in their schematics
+   * - E7
+     - No wire load on the phase lines
+     - The modulator benches put no routing load on the phase lines (p1, p1d, p2, p2d and their bars) or the DAC lines; only the clocks bench had its 40 fF a line.
+     - low
+     - Each integrator's switch level carries 20 fF on every phase and DAC line (about 250 um of 0.3 um metal 2 at 0.08 fF/um, from Magic's sky130A area and fringe values), 40 fF a line over both integrators as in the clocks bench.
+     - every bench that runs integrator1 or integrator2 (settle, dc, startup, kick, model, agree, loop, noise)
+     - met: every row of the clean-clone ``.ci/run`` of 2026-12-24 07:38 UTC (commit 87027bc), stopped in its faults holds with the loads (settle 25.8-34.1 ns, least non-overlap held by the clocks bench's own 40 fF)
+   * - E8
+     - Review table away from its name
+     - The specification names doc/design_review.rst as the review table; the repair for two document folders had merged everything into docs/review.md.
+     - low
+     - One documents folder, doc/, holding this table, the datasheet, the design notes, the plots and their scripts.
+     - this file
+     - done
+   * - E9
+     - Style
+     - Python modules and the layout script opened with summarising headers or docstrings, the layout script and the sign-off configuration used ruled section markers, and documents cited design notes and review cases by file name and number.
+     - low
+     - Module summaries and headers removed (the few facts a reader would not expect kept as comments where they apply), no ruled markers, and design notes and review cases cited by their titles.
+     - reading the files
+     - done in meas/, flow/, doc/, layout/, signoff/caelum.toml, the README, the datasheet and the design notes
