@@ -57,60 +57,61 @@ areas: ota 49,493 um^2, int1_array 84,545 um^2, int1_core 116,839 um^2.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| OTA DC gain over +-0.5 V out, clocked cmfb | >= 80 dB | 89.9 | 86.5 | 85.4 | 85.6 | ota_dc, extracted |
+| OTA DC gain over +-0.5 V out, clocked cmfb | >= 80 dB | 89.9 | 86.2 | 85.4 | 85.6 | ota_dc, extracted |
 | both input pairs on (tail headroom) | >= 100 mV | 403 | 222 | 404 | 614 | ota_dc, extracted |
-| int1 phase margin, worst phase | >= 60 deg | 66.1 | 68.1 | 66.8 | 64.2 | loop, extracted |
-| int2 phase margin, worst phase | >= 60 deg | 81.2 | 81.9 | 82.0 | 80.7 | loop, extracted OTA |
+| int1 phase margin, worst phase | >= 60 deg | 67.3 | 69.3 | 68.0 | 65.5 | loop, extracted leaves |
+| int2 phase margin, worst phase | >= 60 deg | 81.3 | 82.0 | 82.0 | 80.8 | loop, extracted OTA |
 | gain-booster loops, least phase margin | >= 45 deg | 58.3 | 59.5 | 58.3 | 59.2 | loop, extracted |
-| CM loops, least phase margin | >= 45 deg | 56.2 | 69.6 | 73.9 | 52.6 | loop, extracted |
-| int1 settling to 0.05% of 0.4 V | <= 35 ns | 28.1 | 30.5 | 33.4 | 25.7 | settle from its operating point, extracted (model runs) |
-| input noise, 10 Hz-78.125 kHz (estimate) | <= 25 uV (15 own) | 10.46 | 8.73 | 11.66 | 12.88 | noise, extracted |
-| start-up to both CMs within 20 mV | <= 5 us | 2.35 | 3.60 | 2.65 | 1.85 | startup, extracted |
-| +-150 mV recovered, worst error | <= 1 % FS | 0.070 | 0.093 | 0.073 | 0.059 | dc, extracted |
-| supply power | <= 4.5 mW at tt | 3.83 | 3.42 | 3.62 | 4.25 | dc, extracted |
-| same, 5 mismatch samples at tt | <= 1 % FS | 0.229-0.554 | | | | dc, extracted |
-| comparator offset, sigma of 20 samples | reported | 2.19 mV | | | | comp, schematic |
-| SNDR at -6 dBFS over 78.125 kHz, least of four noise seeds | >= 70 dB | 71.88 | 72.14 | 70.89 | 71.56 | model, parameters from extracted block runs |
-| largest integrator state at -3 dBFS | <= 0.5 V | 0.373 | 0.373 | 0.368 | 0.375 | model |
-| model against transistors, +-150 mV recovered | <= 1 % FS | 0.025 | 0.049 | 0.106 | 0.019 | agree: model and dc, extracted (ss_cold, ff_hot: CI run, earlier block runs) |
+| CM loops, least phase margin | >= 45 deg | 61.4 | 65.2 | 78.6 | 55.2 | loop, extracted |
+| CM kick, sampled undershoot | <= 23 % | 12.7 | 9.7 | 10.2 | 13.0 | kick, extracted |
+| int1 settling to 0.05% of 0.4 V | <= 35 ns | 28.4 | 30.7 | 34.1 | 25.8 | settle, extracted |
+| input noise, 10 Hz-78.125 kHz (estimate) | <= 25 uV (15 own) | 10.33 | 8.62 | 11.46 | 12.70 | noise, extracted |
+| start-up to both CMs within 20 mV | <= 5 us | 2.30 | 2.85 | 2.85 | 1.95 | startup, extracted |
+| start-up, clock held low 10 us | <= 1.6 us | 1.30 | 1.50 | 1.35 | 1.05 | startup, extracted |
+| start-up, bias arriving at 5 us | <= 5 us | 2.85 | 3.25 | 3.25 | 2.55 | startup, extracted |
+| +-150 mV recovered, worst error | <= 1 % FS | 0.067 | 0.102 | 0.067 | 0.055 | dc, extracted |
+| same, 5 mismatch samples at tt | <= 1 % FS | 0.080-0.451 | | | | dc, extracted |
+| supply power | <= 4.5 mW at tt | 3.85 | | | | dc, extracted |
+| SNDR at -6 dBFS, least of four noise seeds | >= 70 dB | 72.18 | no figure (mended, see below) | 71.68 | 71.29 | model, parameters from extracted block runs |
+| largest integrator state at -3 dBFS | <= 0.5 V | 0.371 | no figure | 0.373 | 0.377 | model |
+| model against transistors, +-150 mV recovered | <= 1 % FS | 0.022 | no figure | 0.121 | 0.099 | agree: model and dc, extracted |
+| CM loops at ff 1.9 V -40 C (pm_cm_ff_cold) | >= 45 deg | | | | 51.3 | loop, extracted |
+| start-up at ff 1.9 V -40 C (startup_ff_cold) | <= 5 us | | | | 2.00 | startup, extracted |
+| comparator offset, sigma of 20 samples | reported | 2.14 mV | | | | comp, schematic |
 | decimator bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | decim, RTL in Icarus |
-| decimator setup, hold slack (slow and fast, 5% derate) | >= 0 ns | 78.99, 0.155 | | | | flow, routed sky130hd |
-| decimator routing, antenna and unrouted violations | 0 | 0 | | | | flow |
-| CM loops at ff 1.9 V -40 C (pm_cm_ff_cold, pending) | >= 45 deg | | | | 39.1 | loop, extracted: not met |
 
-The transistor rows are from `signoff run signoff/caelum.toml` (run of 2026-12-23, 18:39-19:22 UTC; the ota_dc rows moved by at most 0.04 dB with the bench's later floor-conductance change, design notes entry 51, and the noise rows by at most 0.02 uV with the noise bench's, entry 57); the model, agree, decim and flow rows, and pm_cm_ff_cold, from the same command inside `.ci/run` on a clean clone (2026-12-24, 00:30-01:17 UTC, commit c0660db); an earlier `.ci/run` (2026-12-23, 22:45-23:41 UTC, commit 9cd4496) gave the same worst and extreme transistor figures (its table, compared row by row). Run folders are under
-`build/signoff/caelum/spec/BENCH/CORNER`, at its four corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
-ss_hot (1.7 V, 125 C) and ff_hot (1.9 V, 125 C), with the resistors and capacitors high at ss and low at
-ff. "Extracted" rows simulate int1_core and the OTA from the drawn layout, extracted by Magic
-(capacitance only); the other cells (clkgen, switches, cmfb, comparator, biasgen, int2's capacitors)
-are their schematics with junction areas and estimated wire loads. The model rows come from the
-real-number model, whose parameters the model bench measures on those netlists at the same corner.
-The SNDR tone is 8.09 kHz (bin 53 of 2^16 points); one record's SNDR carries about +-0.5 dB of its
-own (datasheet), so the row takes the least of four records with fixed noise seeds (their spread is
-0.4-1.8 dB a corner). The model rows are from `signoff sim signoff/caelum.toml model --corner C -j 1`
-at each corner (2026-12-24, 06:05-06:22 UTC, block runs from the operating point). FoM = SNDR + 10 log10(78.125 kHz / 3.83 mW) is 145.0 dB at tt. The crossings of the specification's ranges (`make crossings`), the DC transfer sweep
-(`make dc-sweep`) and the model's SNDR against level and frequency (`make model-sweep`) are recorded
-in the datasheet.
+Every figure above is from `signoff run signoff/caelum.toml` inside `.ci/run` on a clean clone (a
+sibling folder, empty HOME), 2026-12-24 07:38-09:06 UTC, commit 87027bc; run folders are under
+`build/signoff/caelum/spec/BENCH/CORNER` at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V,
+125 C) and ff_hot (1.9 V, 125 C), resistors and capacitors high at ss and low at ff. "Extracted"
+rows simulate the OTA and int1_array from the drawn layout (Magic, capacitance only, fingers
+merged); clkgen, the switches, cmfb, comparator, biasgen and int2's capacitors are their schematics
+with junction areas and estimated wire loads. The model rows come from the real-number model, whose
+parameters the model bench measures on those netlists at the same corner; the SNDR tone is 8.09 kHz
+(bin 53 of 2^16 points) and the row is the least of four records with fixed noise seeds. That run
+did not end clean. Its spec group gave 39 of 43 items: the model and agree benches had no figure at
+ss_cold, because model_ota's operating points failed there at the common 1e12 ohm floor (the deck
+now keeps 1e10, where they converge: a copy of that run's deck at ss_cold), and ota_offset had none,
+because its deck lacked int1_core's level (now a one-point offset deck; `signoff sim
+signoff/caelum.toml core_dc --corner tt --samples 2` gives -0.87 and -0.23 mV, and
+`signoff sim signoff/int1_core.toml ota_dc --corner tt` still gives core_gain 89.94 dB). The run was
+stopped in its faults, so the faults and int1_core's configuration are not in it; the int1_core
+figures are from `signoff run signoff/int1_core.toml` alone (2026-12-24 05:30 UTC, SIGNOFF PASS).
+FoM = SNDR + 10 log10(78.125 kHz / 3.85 mW) is 145.3 dB at tt. The crossings (`make crossings`), the
+DC transfer sweep (`make dc-sweep`) and the model's SNDR against level and frequency (`make
+model-sweep`) are in the datasheet; the crossings there predate the split-tail keeper except for
+the loop bench (signoff/pending).
 
-Run times. `.ci/run` on a clean clone (a sibling folder, empty HOME), commit c0660db: 46m42s on 8
-cores, with nothing else running. Its `signoff run signoff/caelum.toml` spec group took 2182 s and
-its faults 503 s; `signoff/int1_core.toml` (DRC, LVS, extraction, core_gain and the layout fault)
-under 2 minutes. Since int1_core was split into its two leaves, with two layout faults, `signoff run
-signoff/int1_core.toml` alone took 187 to 262 s in three runs on 2026-12-24 (05:11-05:34 UTC, not
-inside `.ci/run`, on 8 cores shared with other work). The 30-minute aim is not met: the model bench (block runs of three threads, then
-the model) took 705-747 s a corner and the agree bench 603-829 s, with up to 20 runs on the 8
-cores, and the resonator fault runs the model bench again at the four corners. Since then the
-model's block runs start from their operating point with short records, and int2 has a run of its
-own (design notes 59-60): on a machine shared with 7-9 other runs, `time signoff sim
-signoff/caelum.toml model --corner C -j 1` went from 13m20s to 3m49s at tt and from 13m22s to
-3m54s at ss_hot (5m26s at ss_cold, 4m35s at ff_hot), and the agree bench took 20m16s at tt and
-18m58s at ss_hot, 22-24 s more than its dc deck (19m52s and 18m35s there), whose blocks now end
-minutes before it;
-the same commands have not been timed on an idle machine or in `.ci/run` yet. The model's five
-2^16-point records (four noise seeds and the -3 dBFS tone) take about 3 s each in Icarus, three at
-a time. The flow bench took 163 s in
-that run (127 s alone, 2 cores) and the decim bench 6 s. The dc deck took 277-304 s a corner.
-Drawing and extracting int1_core and its two leaves (`make layout extracted`) takes about 18 s.
+Run times. The 30-minute aim is not met on this machine. In the run above the spec group took
+5161 s on 8 cores: the dc decks took 15.5-22.2 minutes each (nine of them, with the mismatch
+samples), agree 20.8-25.6 minutes a corner, startup 10.6-19.4, the model bench 8.4-18.9 (its block
+runs now start from their operating point: 3m49s alone at tt on a shared machine, against 13m20s
+from a supply ramp), cmfb 9.4-10.7, ota_dc 4.3-5.7, loop 2.6-4.4 and the flow 7.7 minutes. The
+previous landing's `.ci/run` took 46m42s on another machine, where the dc deck took 277-304 s; the
+same deck takes about four times that here, with every other bench slowed alike (a Python loop runs
+at about half the speed of a current desktop core). `signoff run signoff/int1_core.toml` alone took
+187-262 s. Drawing and extracting int1_core and its leaves (`make layout extracted`) takes about
+18 s, and the tests 40-70 s on four workers.
 
 Block figures, the crossings, the DC sweep and the project's own rows are in the datasheet
 ([doc/datasheet.md](doc/datasheet.md)); the review cases and their state in

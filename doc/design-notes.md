@@ -588,3 +588,20 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    those operating points converge. The free op at tt, ss_hot and ff_hot gives cmc 0.71, 0.85 and
    0.71 V (0.65 V at ss_cold by the fallback). Fix: the free op is gone and cmc starts at 0.7 V;
    the figures are read after 35 cycles, where the start no longer shows.
+74. **ota_offset had no figure and the model had none at ss_cold** (`.ci/run` on a clean clone,
+   2026-12-24 07:38 UTC, commit 87027bc). core_dc, which the modulator's sign-off runs 30 times for
+   the offset, named int1_core without its level: int1_core is a listed cell only in its own
+   configuration, so the modulator's 30 samples stopped at "unknown subckt". Fix: the fixture is
+   benches/core_fixture.sp, which includes spice/int1_core.sp; core_dc.sp (the core's gain, in
+   int1_core's configuration) and core_offset.sp (one operating point at vod = 0, the modulator's
+   ota_offset row) both include it: two samples give -0.87 and -0.23 mV at tt, and core_gain stays
+   89.94 dB. Separately, model_ota's transfer at ss_cold failed ("Transient op failed, timestep too
+   small") with the floor at 1e12 ohm and the split-tail keeper; the same deck at 1e10 converges by
+   gmin stepping at every point (a copy of that run's deck), so model_ota keeps 1e10.
+75. **The sign-off took 86 minutes on this machine** (same run: spec group 5161 s on 8 cores). The
+   dc deck took 15.5-22.2 minutes a run against 277-304 s in the previous landing's run, and a
+   copy of it cut to 8 us took the same time with the old, flat int1_core and without the phase
+   lines' loads, so neither the drawn leaves nor those loads cost it; the machine is slower. In
+   that copy, a 10 ns largest step saved 3%, reltol 2e-3 15%, both 24%, and Gear integration cost
+   13%; none was kept, since the dc rows' figures would move with the tolerance. Not mended: the
+   30-minute aim stands in signoff/pending.
