@@ -7,6 +7,11 @@ caelum_sinc3 gives signed 16-bit words at 156.25 kHz. The SNDR, the stability to
 agreement with the transistors are judged on a real-number model of the loop, whose parameters come
 from block runs on transistors at each corner.
 
+Where each figure comes from. The README's results table holds the latest sign-off figures, from
+`.ci/run` on a clean clone (2026-12-24 07:38-09:06 UTC, commit 87027bc: drawn leaves, split-tail
+keeper, phase-line loads). The block tables below are from the runs named with them, most of them
+before those changes; where they differ from the README, the README's figure is the newer.
+
 Where each figure comes from:
 
 - "sign-off" is `signoff run signoff/caelum.toml` (run of 2026-12-23, 18:39-19:22 UTC, on this commit's circuits; run folders under
@@ -55,7 +60,7 @@ Where each figure comes from:
 | int2 phase margin, worst phase (deg) | 81.2 | 81.9 | 82.0 | 80.7 | >= 60 | 20.7 | extracted OTA, int2 schematic |
 | gain-booster loops, least phase margin (deg) | 58.3 | 59.5 | 58.3 | 59.2 | >= 45 | 13.3 | extracted |
 | CM loops, least phase margin (deg) | 56.2 | 69.6 | 73.9 | 52.6 | >= 45 | 7.6 | extracted |
-| int1 settling to 0.05% of a 0.4 V step (ns) | 28.1 | 30.5 | 33.4 | 25.7 | <= 35 | 1.6 | extracted, settle deck from its operating point (design notes 59-60; the model bench's settle runs) |
+| int1 settling to 0.05% of a 0.4 V step (ns) | 28.1 | 30.5 | 33.4 | 25.7 | <= 35 | 1.6 | extracted, settle deck from its operating point (design notes "The model and agree benches took 705-829 s a corner, over half of the sign-off's 47-55 minutes" and "A 0.5 us settle from the operating point was too short at ss_hot"; the model bench's settle runs) |
 | input noise, 10 Hz-78.125 kHz (uV rms, estimate; rows 25 and 15) | 10.46 | 8.73 | 11.66 | 12.88 | <= 15 | 2.12 | extracted |
 | start-up after the supply ramp (us) | 2.35 | 3.60 | 2.65 | 1.85 | <= 5 | 1.40 | extracted |
 | start-up, clock held low 10 us: from its first edge (us) | 1.25 | 1.50 | 1.30 | 1.00 | <= 1.6 | 0.10 | extracted |
@@ -98,7 +103,7 @@ Figures in this section, in the reference and input currents and in the decimato
 `.ci/run` on a clean clone (2026-12-24, 00:30-01:17 UTC, commit c0660db; run folders under
 `build/signoff/caelum/spec/model`, `agree`, `dc`, `decim` and `flow`), except the SNDR sweeps
 (`make model-sweep`, below) and the model's parameters and rows, which are from the block runs
-started from their operating point (design notes 59-60): `signoff sim signoff/caelum.toml model
+started from their operating point (design notes "The model and agree benches took 705-829 s a corner, over half of the sign-off's 47-55 minutes" and "A 0.5 us settle from the operating point was too short at ss_hot"): `signoff sim signoff/caelum.toml model
 --corner C -j 1` at each corner and `... agree` at tt and ss_hot (2026-12-24, 05:45-06:46 UTC;
 `build/c_model_C`, `build/c_agree_C`). The agreement at ss_cold and ff_hot is still the CI run's,
 on the earlier block runs.
@@ -165,7 +170,7 @@ The model's spectrum at -6 dBFS, tt:
 runs the model bench's block runs at each corner and then the model on longer sets of records, each
 2^16 points after 2048 settling cycles. These are model figures on parameters from extracted block
 runs. One record's SNDR carries about +-0.5 dB of its own: before the noise bench's floor
-conductance (design note 57) moved the noise estimate at tt by 0.05%, the same -6 dBFS tone there
+conductance (design note "The noise bench's operating point failed at ff -40 C") moved the noise estimate at tt by 0.05%, the same -6 dBFS tone there
 gave 72.28 dB (`.ci/run` of 2026-12-23, 22:45 UTC) against 71.53 dB now, the loop's whole trajectory
 following the small change.
 
@@ -304,7 +309,7 @@ cell schematic), on this design. It was stopped before its last cmfb run (ss_col
 comparator runs and the rows' own variants at the crossings (which repeat other crossings). The
 noise and comparator rows, and the dc run at ff_cold_phigh, are from later runs of those benches
 alone on the same circuits (2026-12-23 23:43 to 00:20 UTC, commit 739ce1c, the noise bench with the
-floor conductance of design note 57), as is the cmfb run at ss_cold_plow. The limits are the rows'
+floor conductance of design note "The noise bench's operating point failed at ff -40 C"), as is the cmfb run at ss_cold_plow. The limits are the rows'
 own; "no figure" means the bench ran and gave none.
 
 | figure | limit | ff_hot_lv | ff_cold | ff_cold_lv | ss_cold_hv | ss_cold_plow | ss_hot_plow | ff_cold_phigh | ff_hot_phigh | least margin |
@@ -337,11 +342,11 @@ What the crossings found, and where each case stands:
 
 - pm_cm at ff 1.9 V -40 C, 39.1 deg, and at ff 1.7 V -40 C,
   41.7 deg (row 45): int1's common-mode loop in p2, where the CMFB
-  keeper's zero sits near the loop's crossover at cold (design note 50). Kept as the row
+  keeper's zero sits near the loop's crossover at cold (design note "Start-up at ff 1.9 V -40 C gave no figure"). Kept as the row
   pm_cm_ff_cold (ff_hot at -40 C) and listed in `signoff/pending`, with the ff 1.7 V case.
 - noise at ff_cold, ff_cold_lv and ff_cold_phigh: the noise bench's operating point failed
   ("Transient op failed") in the first run; with the bench's floor conductance at 1 Gohm (design
-  note 57) they give 9.65, 9.65 and 8.71 uV, and the eight crossings at most 12.92 uV (ss_hot_plow).
+  design note "The noise bench's operating point failed at ff -40 C") they give 9.65, 9.65 and 8.71 uV, and the eight crossings at most 12.92 uV (ss_hot_plow).
 - cmfb at ss_cold_plow (ss, 1.7 V, -40 C, resistors and capacitors low): the bench's operating point
   does not converge. Its transient fallback ran 24 minutes without ending; with a floor conductance
   of 1 Gohm it fails at once ("Transient op failed"), and that conductance moved tt's cm_error from
@@ -349,12 +354,12 @@ What the crossings found, and where each case stands:
   -40 C, resistors and capacitors high) gives -3.01 mV in the sign-off.
 - dc at ff_cold_phigh: the first run ended after its operating point with no transient and no error
   in its log; run again alone, it gives 0.063 % FS and 4.04 mW.
-- ota_dc at ff_cold_lv: in this run (before design note 51's bench change) one stand-in operating
+- ota_dc at ff_cold_lv: in this run (before design note "ota_dc's operating point failed again at ff 1.7 V -40 C"'s bench change) one stand-in operating
   point failed; after the change, `signoff sim signoff/caelum.toml ota_dc` at ff_hot with 1.7 V and
   -40 C (the same corner) gives 90.0 dB with the
   clocked cmfb and -0.04 dB against the
   stand-in (row ota_gain_ff_cold_lowvdd).
-- The cases of the first cut's crossings, X1-X3 (doc/review.md), are rows of their own and met:
+- The cases of the first cut's crossings, X1-X3 (doc/design_review.rst), are rows of their own and met:
   ota_gain at ff 1.7 V 125 C 82.9 dB, non-overlap at ff 1.9 V
   -40 C 1.53 ns, start-up at ff 1.9 V -40 C
   2.35 us.
