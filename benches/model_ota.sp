@@ -1,97 +1,28 @@
-model_ota: both integrators' otas in their integrating-phase loads, dc transfer over +-1.2 V differential output
+model_ota: both integrators' otas in their integrating-phase loads, dc transfer over +-1.3 V target
 
-.include ../spice/int1_core.sp
-.include ../spice/integrator2.sp
+.include model_ota_fixture.sp
 
-vdd vdd 0 {vdd}
-vss vss 0 0
-
-* bias from biasgen, fed as in the modulator
-iibias vdd ibias 10u
-ribias vdd ibias 20meg
-vrefp refp 0 1.05
-rrefp refp vrefp 10
-vrefn refn 0 0.75
-rrefn refn vrefn 10
-xbias vdd vss ibias vrefp vrefn vcm vcmi ibn1 ibp1 ibn2 ibp2 biasgen
-
-* p2 switches on, from the bench through 50 ohm
-von ons 0 {vdd}
-voff offs 0 0
-ron ons on 50
-roff offs off 50
-
-* int1: int1_core, cs1 bottom plates and cg on vcm
-xdut1 vdd vss sum1p sum1n out1p out1n cmc1 vbcm1 ibn1 ibp1 st1p st1n sb1p sb1n gb1p gb1n int1_core
-xts1p st1p sum1p on off vdd vss tg_ota
-xts1n st1n sum1n on off vdd vss tg_ota
-xtb1p sb1p vcm on off vdd vss tg_in
-xtb1n sb1n vcm on off vdd vss tg_in
-xtg1p gb1p vcm on off vdd vss tg_small
-xtg1n gb1n vcm on off vdd vss tg_small
-
-* int2: the ota at half bias with cs2, cf2 and cl2, as in integrator2
-xdut2 vdd vss sum2p sum2n out2p out2n cmc2 vbcm2 ibn2 ibp2 st2p st2n sb2p sb2n sum2p sum2n out2p out2n int2_core
-xts2p st2p sum2p on off vdd vss tg_small
-xts2n st2n sum2n on off vdd vss tg_small
-xtb2p sb2p vcm on off vdd vss tg_small
-xtb2n sb2n vcm on off vdd vss tg_small
-
-* at dc the clocked cmfb is capacitors on the outputs, and its floating plates cost each dc point
-* gmin stepping (about 3 s a point): a servo on each cm control stands in for it here. ota_dc's
-* gain_cmfb_diff_db row holds the two within 0.5 dB over +-0.5 V; past that they are not compared
-
-bcm1 0 cmc1 i = 1m * (v(vbcm1) + 10 * ((v(out1p) + v(out1n)) / 2 - v(vcm)) - v(cmc1))
-bcm2 0 cmc2 i = 1m * (v(vbcm2) + 10 * ((v(out2p) + v(out2n)) / 2 - v(vcm)) - v(cmc2))
-
-* dc fixture: summing nodes through 1 mohm, so vod follows vtarget while the ota has gain and the
-* input grows once it saturates
-.param kfix=0.05
-vtarget vt 0 0
-e1p f1p vcmi out1n out1p {kfix/2}
-e1n f1n vcmi out1p out1n {kfix/2}
-et1p f1p2 f1p vt 0 {kfix/2}
-et1n f1n2 f1n vt 0 {-kfix/2}
-va1p f1p2 a1p dc 0 ac 0.5
-va1n f1n2 a1n dc 0 ac -0.5
-rf1p a1p sum1n 1meg
-rf1n a1n sum1p 1meg
-e2p f2p vcmi out2n out2p {kfix/2}
-e2n f2n vcmi out2p out2n {kfix/2}
-et2p f2p2 f2p vt 0 {kfix/2}
-et2n f2n2 f2n vt 0 {-kfix/2}
-va2p f2p2 a2p dc 0 ac 0.5
-va2n f2n2 a2n dc 0 ac -0.5
-rf2p a2p sum2n 1meg
-rf2n a2n sum2p 1meg
-* floor conductance 10 Gohm, the one bench off the 1e12 floor of the others: at ss_cold with the
-* split-tail keeper its transfer's operating points fail at 1e12 (transient op, timestep too small)
-* and converge at 1e10; 0.1 nA a volt is still under a keeper tail's 20-50 nA by two decades
-.option rshunt=1e10
+* the target runs 0 to +1.3 V, then down to -1.3 V, in 25 mV steps: the one fresh operating point is
+* the balanced one at 0 V, and each other point starts from its neighbour's solution. At 100 mV steps
+* the otas' gain-boost loops lost that start at several points, whose fresh operating points then
+* failed at ss_cold (transient op, timestep too small). At 25 mV the first steps away from 0 V still
+* need more than the default 50 iterations at ss 1.6 V -40 C, so the sweep's limit is 300
+.option itl2=300
+vs s 0 0
+bvt vt 0 v = v(s) <= 52.5 ? 0.025 * v(s) : 0.025 * (104 - v(s))
 
 .control
 set wr_singlescale
 set wr_vecnames
-let vlist = 2.6 * (vector(27) / 26 - 0.5)
-let k = 0
-
-* transfer: -1.3 to +1.3 V target, past the range either state can reach, at the ac points' levels;
-* each point takes about 1.3 s of gmin stepping whatever the step, so the step is coarse
-dc vtarget -1.3 1.3 0.1
-let vod1 = v(out1p) - v(out1n)
-let vod2 = v(out2p) - v(out2n)
+dc vs 0 156 1
+* every node at every point, from which model_ota_gain starts each level's operating point
+set filetype=ascii
+write model_ota_nodes.raw
+* the way down, -1.3 to +1.3 V, as the transfer
+let target = v(vt)[52,156]
+let vod1 = v(out1p)[52,156] - v(out1n)[52,156]
+let vod2 = v(out2p)[52,156] - v(out2n)[52,156]
+setscale target
 wrdata model_ota.dat vod1 vod2
-
-* small-signal gain at 27 levels; each ac finds its own operating point
-while k < 27
-  let level = vlist[k]
-  alter vtarget dc = level
-  set level = "$&level"
-  ac lin 1 0.1 0.1
-  let g1 = abs((v(out1p) - v(out1n)) / (v(sum1n) - v(sum1p)))
-  let g2 = abs((v(out2p) - v(out2n)) / (v(sum2n) - v(sum2p)))
-  echo "gain $level $&g1 $&g2"
-  let k = k + 1
-end
 .endc
 .end

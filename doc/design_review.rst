@@ -274,7 +274,7 @@ Review of the drawn core
      - medium
      - One floor, 1e12 ohm, in every bench with an operating point: 0.9 pA at 0.9 V against 2.2 pA (p+) and 8.2 pA (n+) of leakage at 125 C in the smallest switch diffusion on the nodes it touches. The keeper's tail gate is held by a capacitor, and the cmfb bench starts its runs from an initial condition instead of a free operating point that fell to the fallback at ss_cold.
      - signoff's notes on every run of the sign-off; design notes "Floor conductances differed by bench" and "The cmfb bench's free operating point fell to the transient fallback at ss_cold"
-     - partly met: one floor, 1e12 ohm, in every bench but model_ota, which keeps 1e10 because its operating points fail at ss_cold at 1e12 (found in the clean-clone ``.ci/run`` of 2026-12-24 07:38 UTC (commit 87027bc), stopped in its faults); the cmfb bench's free op is gone; cmfb at ss_cold_plow and loop at ff_hot_phigh were run at the crossings only while that run held the cores and timed out without a figure (signoff/pending)
+     - partly met: one floor, 1e12 ohm, in every bench; model_ota's operating points, which failed at ss_cold in the clean-clone ``.ci/run`` runs of commits 87027bc and d496fcf, now start from its sweep's solution and converge at 1e12 (``signoff sim signoff/caelum.toml model --corner ss_cold``; design notes, "model_ota's operating points still failed at ss_cold"); the cmfb bench's free op is gone; cmfb at ss_cold_plow and loop at ff_hot_phigh were run at the crossings only while that run held the cores and timed out without a figure (signoff/pending)
    * - E6
      - LVS blind to the dummy count
      - Shorted dummies are dropped before LVS compares, so a schematic with fewer dummies than drawn (21 against 32, or 19 against 32 in a test) still matched.

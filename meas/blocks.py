@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -6,6 +7,11 @@ from meas.dcest import read_bits
 from meas.wave import MeasureError, crossings
 
 GAIN_POINTS = 27
+
+
+def gain_levels():
+    """model_ota_gain's levels: -1.3 to +1.3 V target in 0.1 V steps, as its loop sets them."""
+    return [round(0.1 * k - 1.3, 10) for k in range(GAIN_POINTS)]
 
 
 def transfer(target, outputs, log):
@@ -49,6 +55,65 @@ def transfer(target, outputs, log):
             raise MeasureError(f"model_ota: the transfer spans {low:.3f} to {high:.3f} V only")
         tables.append(table)
     return tables
+
+
+def read_raw(path):
+    """An ngspice ascii raw file of one real plot: {vector name: values}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = lines.index("Values:") + 1
+        numbers = [float(line.split()[-1]) for line in lines[values:] if line.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ngspice ascii raw file") from None
+    if len(numbers) != count * points or points == 0:
+        raise MeasureError(f"{path}: {len(numbers)} values, {count} x {points} expected")
+    table = np.array(numbers).reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def level_nodesets(path, levels, target="v(vt)", drive=("s",)):
+    """Deck lines that start an operating point at a swept solution: a parameter nsI and a
+    .nodeset v(node)={nsI} for each node I of the sweep in `path` (an ngspice ascii raw file), a
+    vector atI of that node at each level (the sweep's last visit of the level on `target`) and
+    their count ns_count. The target and the sweep's own `drive` nodes are left out, and so are
+    device-internal nodes (names with #), which follow their terminals."""
+    vectors = read_raw(path)
+    if target not in vectors:
+        raise MeasureError(f"{path}: no vector {target}")
+    swept = vectors[target]
+    rows = []
+    for level in levels:
+        found = np.flatnonzero(np.abs(swept - level) < 1e-6)
+        if not len(found):
+            raise MeasureError(f"{path}: the sweep never reaches {target} = {level:g}")
+        rows.append(found[-1])
+    nodes = []
+    for name in vectors:
+        match = re.fullmatch(r"v\(([a-z0-9_.]+)\)", name)
+        if name == target:
+            continue
+        if match and match.group(1) not in drive:
+            nodes.append(match.group(1))
+        elif not (match or name.startswith("i(") or "#" in name or name == "v(v-sweep)"):
+            raise MeasureError(f"{path}: unexpected vector name {name}")
+    if not nodes:
+        raise MeasureError(f"{path}: no node voltages")
+    lines = [f"* written by meas.blocks.level_nodesets from {Path(path).name}: {len(nodes)} nodes at {len(levels)} levels"]
+    lines += [f".param ns{index}=0" for index in range(len(nodes))]
+    lines += [f".nodeset v({node})={{ns{index}}}" for index, node in enumerate(nodes)]
+    lines.append(".control")
+    for index, node in enumerate(nodes):
+        values = " ".join(f"{vectors[f'v({node})'][row]:.9g}" for row in rows)
+        lines.append(f"compose at{index} values {values}")
+    lines += [f"let ns_count = {len(nodes)}", ".endc"]
+    return lines
 
 
 def cycle_edges(time, phase):

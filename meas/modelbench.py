@@ -13,10 +13,20 @@ from meas import sndr as spectrum
 from meas.wave import MeasureError, column, figure, log_value, read, run_dir
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def ota_transfer(folder):
+    """model_ota's dc transfer, then model_ota_gain's ac gains, each level's operating point started
+    from the transfer's solution at that level; returns both logs."""
+    transfer = spicerun.run("benches/model_ota.sp", folder)
+    start = blocks.level_nodesets(folder / "model_ota_nodes.raw", blocks.gain_levels())
+    return transfer + spicerun.run("benches/model_ota_gain.sp", folder, start, name="gain")
+
+
 # longest first, so that three runs at a time end together
 BLOCKS = {
     "coef": "benches/model_coef.sp",
-    "ota": "benches/model_ota.sp",
+    "ota": ota_transfer,
     "comp": "benches/comp.sp",
     "settle": "benches/settle.sp",
     "int2": "benches/model_int2.sp",
@@ -57,7 +67,7 @@ def characterise(folder, temp, jobs=None):
     logs = spicerun.run_all({**(jobs or {}), **BLOCKS}, folder)
     path = folder / "ota" / "model_ota.dat"
     data = read(path)
-    target, vod1, vod2 = (column(data, key, path) for key in ("v-sweep", "vod1", "vod2"))
+    target, vod1, vod2 = (column(data, key, path) for key in ("target", "vod1", "vod2"))
     table1, table2 = blocks.transfer(target, [vod1, vod2], logs["ota"])
 
     coef_file = folder / "coef" / "model_coef.dat"

@@ -41,9 +41,9 @@ def standard_cells(names):
     return found
 
 
-def deck(bench, header, netlist):
-    """Deck text: the bench's title, the corner, the cells and any standard cells it uses, then the
-    bench with absolute includes."""
+def deck(bench, header, netlist, extra=()):
+    """Deck text: the bench's title, the corner, the cells and any standard cells it uses, any
+    `extra` lines, then the bench with absolute includes."""
     bench = Path(bench)
     lines = bench.read_text().splitlines()
     if not lines:
@@ -56,19 +56,22 @@ def deck(bench, header, netlist):
         body.append(line)
     used = {name.lower() for name in re.findall(r"(?i)\bsky130_fd_sc_hd__\w+", "\n".join(body))}
     cells = standard_cells(used)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *cells, *body]) + "\n"
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *cells, *extra, *body]) + "\n"
 
 
-def run(bench, folder):
-    """Runs one deck in its own folder; returns its log, or raises on any ngspice error."""
+def run(bench, folder, extra=(), name="run"):
+    """Runs one deck, with any `extra` lines ahead of the bench, in its folder as name.sp; returns
+    its log, or raises on any ngspice error."""
     header, netlist = corner_files()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "run.sp"
-    path.write_text(deck(ROOT / bench, header, netlist))
-    with open(folder / "run.log", "w") as log:
+    path = folder / f"{name}.sp"
+    path.write_text(deck(ROOT / bench, header, netlist, extra))
+    # one thread a run: ngspice reads .spiceinit from the folder it runs in
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
+    text = (folder / f"{name}.log").read_text(errors="replace")
     failed = FAILURES.search(text)
     if result.returncode != 0 or failed:
         reason = failed.group(0).strip() if failed else f"exit {result.returncode}"
@@ -77,8 +80,12 @@ def run(bench, folder):
 
 
 def run_all(jobs, folder, workers=3):
-    """Runs {name: bench} side by side, one thread a run, each in folder/name; returns {name: log}."""
+    """Runs {name: bench} side by side, one thread a run, each in folder/name; returns {name: log}.
+    A bench may be a function of its folder that runs its own decks and returns their log."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run, bench, folder / name) for name, bench in jobs.items()}
+        futures = {
+            name: pool.submit(bench, folder / name) if callable(bench) else pool.submit(run, bench, folder / name)
+            for name, bench in jobs.items()
+        }
         return {name: future.result() for name, future in futures.items()}

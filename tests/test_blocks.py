@@ -198,3 +198,73 @@ def test_step_dynamics_refuses_an_unsettled_phase():
     time, output = step(tau=20e-9)
     with pytest.raises(MeasureError):
         blocks.step_dynamics(time, output, 0.0, 48e-9)
+
+
+def write_raw(path, names, rows):
+    """An ngspice ascii raw file of one real dc plot, the first name its scale."""
+    lines = ["Title: test", "Plotname: DC transfer characteristic", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+RAW_NAMES = ["v(v-sweep)", "v(vt)", "v(a)", "v(s)", "v(x1.tn)", "i(vdd)", "v(m.x1.m1#body)"]
+
+
+def raw_rows():
+    """The target up 0 to 0.2 V and back down to -0.1 V; node a reads 10 per point, x1.tn -1 per point."""
+    targets = [0.0, 0.1, 0.2, 0.1, 0.0, -0.1]
+    return [[point, target, 10.0 * point, point, -1.0 * point, 1e-3, 0.5] for point, target in enumerate(targets)]
+
+
+def test_level_nodesets_takes_each_level_at_its_last_visit(tmp_path):
+    path = tmp_path / "nodes.raw"
+    write_raw(path, RAW_NAMES, raw_rows())
+    lines = blocks.level_nodesets(path, [-0.1, 0.0, 0.1])
+    assert ".nodeset v(a)={ns0}" in lines
+    assert ".nodeset v(x1.tn)={ns1}" in lines
+    assert "compose at0 values 50 40 30" in lines
+    assert "compose at1 values -5 -4 -3" in lines
+    assert "let ns_count = 2" in lines
+    text = "\n".join(lines)
+    assert "v(s)" not in text and "v(vt)" not in text and "#body" not in text
+
+
+def test_level_nodesets_refuses_a_level_never_reached(tmp_path):
+    path = tmp_path / "nodes.raw"
+    write_raw(path, RAW_NAMES, raw_rows())
+    with pytest.raises(MeasureError, match="never reaches"):
+        blocks.level_nodesets(path, [0.0, 0.3])
+
+
+def test_level_nodesets_refuses_missing_garbled_or_odd_input(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        blocks.level_nodesets(tmp_path / "absent.raw", [0.0])
+    path = tmp_path / "short.raw"
+    write_raw(path, RAW_NAMES, raw_rows())
+    path.write_text("\n".join(path.read_text().splitlines()[:-3]) + "\n")
+    with pytest.raises(MeasureError, match="expected"):
+        blocks.level_nodesets(path, [0.0])
+    path = tmp_path / "text.raw"
+    path.write_text("Title: test\nNo. Variables: two\n")
+    with pytest.raises(MeasureError, match="not an ngspice ascii raw file"):
+        blocks.level_nodesets(path, [0.0])
+    path = tmp_path / "odd.raw"
+    write_raw(path, RAW_NAMES[:2] + ["v(a[1])"], [row[:3] for row in raw_rows()])
+    with pytest.raises(MeasureError, match="unexpected vector name"):
+        blocks.level_nodesets(path, [0.0])
+    path = tmp_path / "notarget.raw"
+    write_raw(path, ["v(v-sweep)", "v(a)"], [row[:1] + row[2:3] for row in raw_rows()])
+    with pytest.raises(MeasureError, match="no vector v\\(vt\\)"):
+        blocks.level_nodesets(path, [0.0])
+
+
+def test_gain_levels_match_the_decks_loop():
+    levels = blocks.gain_levels()
+    assert len(levels) == blocks.GAIN_POINTS
+    assert levels[0] == -1.3 and levels[13] == 0.0 and levels[-1] == 1.3
+    assert np.allclose(np.diff(levels), 0.1)

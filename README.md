@@ -90,8 +90,10 @@ with junction areas and estimated wire loads. The model rows come from the real-
 parameters the model bench measures on those netlists at the same corner; the SNDR tone is 8.09 kHz
 (bin 53 of 2^16 points) and the row is the least of four records with fixed noise seeds. That run
 did not end clean. Its spec group gave 39 of 43 items: the model and agree benches had no figure at
-ss_cold, because model_ota's operating points failed there at the common 1e12 ohm floor (the deck
-now keeps 1e10, where they converge: a copy of that run's deck at ss_cold), and ota_offset had none,
+ss_cold, because model_ota's operating points failed there (the transfer is now swept by
+continuation from the balanced point and each gain point starts at the sweep's solution, at the
+common 1e12 ohm floor: `signoff sim signoff/caelum.toml model --corner ss_cold` gives sndr_db
+71.84 dB; design notes, "model_ota's operating points still failed at ss_cold"), and ota_offset had none,
 because its deck lacked int1_core's level (now a one-point offset deck; `signoff sim
 signoff/caelum.toml core_dc --corner tt --samples 2` gives -0.87 and -0.23 mV, and
 `signoff sim signoff/int1_core.toml ota_dc --corner tt` still gives core_gain 89.94 dB). The run was

@@ -605,3 +605,22 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    that copy, a 10 ns largest step saved 3%, reltol 2e-3 15%, both 24%, and Gear integration cost
    13%; none was kept, since the dc rows' figures would move with the tolerance. Not mended: the
    30-minute aim stands in signoff/pending.
+76. **model_ota's operating points still failed at ss_cold, at 1e10 as at 1e12** (`.ci/run` on a
+   clean clone, 2026-12-24, commit d496fcf: "benches/model_ota.sp ... Transient op failed, timestep
+   too small" at ss_cold, so the model, agree and resonator_uncrossed had no SNDR there). Cause: the
+   deck took 27 `ac` points, and each `ac` finds its operating point afresh from junction guesses;
+   with the otas' four gain-boost loops that fresh start failed direct Newton and dynamic gmin
+   stepping at nearly every point, and true gmin stepping, source stepping and the transient
+   fallback by turns, so whether a run passed depended on the floor, the iteration limits and the
+   level (1e10 passed in one copy and failed in the clean clone). The dc sweep had the same fault:
+   at 100 mV steps from -1.3 V its continuation lost the solution at several points and fell to a
+   fresh start. Fix: the transfer is swept from the balanced point, 0 to +1.3 V and back down to
+   -1.3 V in 25 mV steps with 300 iterations a point (benches/model_ota.sp), so only the start at
+   0 V and its first two steps are fresh; benches/model_ota_gain.sp then runs the 27 `ac` points,
+   each with every node nodeset to the sweep's solution at its level (meas.blocks.level_nodesets),
+   and every one converges by direct Newton. With the floor back at 1e12 ohm, copies of the two
+   decks converged at tt, ss_cold, ss_hot, ff_hot, ff 1.9 V -40 C and ss 1.6 V -40 C with no
+   fallback past true gmin stepping (three such starts in each sweep, none in the `ac` points;
+   ss 1.6 V -40 C needed the 300 iterations). `signoff sim signoff/caelum.toml model --corner
+   ss_cold` then gave sndr_db 71.84 dB and int1's gain 87.5 dB; at tt the gains at 0 V are as
+   before (34549 and 39927).
