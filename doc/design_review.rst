@@ -104,7 +104,7 @@ Review of the plan
      - medium
      - Agreement is a bench of its own; each transient is timed at the slowest corner.
      - README benchmark line
-     - not met: the model bench's block runs start from their operating point (13m20s to 3m49s at tt on a shared machine), but on this machine the spec group of the clean-clone ``.ci/run`` of 2026-12-24 07:38 UTC (commit 87027bc), stopped in its faults took 5161 s, led by the dc decks (15.5-22.2 minutes each) and agree (20.8-25.6 minutes); listed in signoff/pending (ci_time)
+     - not met: the model bench's block runs start from their operating point and model_ota's transfer from its balanced point; the clean-clone ``.ci/run`` of 2026-12-24 15:01 UTC (commit fdc3fa4, SIGNOFF PASS) took 43m39s on 8 cores, its spec group 2198 s, led by the nine dc decks (367-460 s each) and agree (551-716 s a corner); listed in signoff/pending (ci_time)
    * - R12
      - A model fault that moved nothing
      - A planted fault of OTA2 at a quarter bias moves neither SNDR nor agreement, since int2's errors are shaped by int1's gain.

@@ -72,48 +72,41 @@ areas: ota 49,493 um^2, int1_array 84,545 um^2, int1_core 116,839 um^2.
 | +-150 mV recovered, worst error | <= 1 % FS | 0.067 | 0.102 | 0.067 | 0.055 | dc, extracted |
 | same, 5 mismatch samples at tt | <= 1 % FS | 0.080-0.451 | | | | dc, extracted |
 | supply power | <= 4.5 mW at tt | 3.85 | | | | dc, extracted |
-| SNDR at -6 dBFS, least of four noise seeds | >= 70 dB | 72.18 | no figure (mended, see below) | 71.68 | 71.29 | model, parameters from extracted block runs |
-| largest integrator state at -3 dBFS | <= 0.5 V | 0.371 | no figure | 0.373 | 0.377 | model |
-| model against transistors, +-150 mV recovered | <= 1 % FS | 0.022 | no figure | 0.121 | 0.099 | agree: model and dc, extracted |
+| SNDR at -6 dBFS, least of four noise seeds | >= 70 dB | 71.97 | 71.84 | 72.19 | 71.61 | model, parameters from extracted block runs |
+| largest integrator state at -3 dBFS | <= 0.5 V | 0.371 | 0.375 | 0.385 | 0.375 | model |
+| model against transistors, +-150 mV recovered | <= 1 % FS | 0.021 | 0.071 | 0.123 | 0.097 | agree: model and dc, extracted |
 | CM loops at ff 1.9 V -40 C (pm_cm_ff_cold) | >= 45 deg | | | | 51.3 | loop, extracted |
 | start-up at ff 1.9 V -40 C (startup_ff_cold) | <= 5 us | | | | 2.00 | startup, extracted |
-| comparator offset, sigma of 20 samples | reported | 2.14 mV | | | | comp, schematic |
+| comparator offset, sigma of 20 samples | reported | 2.19 mV | | | | comp, schematic |
 | decimator bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | decim, RTL in Icarus |
 
-Every figure above is from `signoff run signoff/caelum.toml` inside `.ci/run` on a clean clone (a
-sibling folder, empty HOME), 2026-12-24 07:38-09:06 UTC, commit 87027bc; run folders are under
-`build/signoff/caelum/spec/BENCH/CORNER` at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V,
-125 C) and ff_hot (1.9 V, 125 C), resistors and capacitors high at ss and low at ff. "Extracted"
-rows simulate the OTA and int1_array from the drawn layout (Magic, capacitance only, fingers
-merged); clkgen, the switches, cmfb, comparator, biasgen and int2's capacitors are their schematics
-with junction areas and estimated wire loads. The model rows come from the real-number model, whose
-parameters the model bench measures on those netlists at the same corner; the SNDR tone is 8.09 kHz
-(bin 53 of 2^16 points) and the row is the least of four records with fixed noise seeds. That run
-did not end clean. Its spec group gave 39 of 43 items: the model and agree benches had no figure at
-ss_cold, because model_ota's operating points failed there (the transfer is now swept by
-continuation from the balanced point and each gain point starts at the sweep's solution, at the
-common 1e12 ohm floor: `signoff sim signoff/caelum.toml model --corner ss_cold` gives sndr_db
-71.84 dB; design notes, "model_ota's operating points still failed at ss_cold"), and ota_offset had none,
-because its deck lacked int1_core's level (now a one-point offset deck; `signoff sim
-signoff/caelum.toml core_dc --corner tt --samples 2` gives -0.87 and -0.23 mV, and
-`signoff sim signoff/int1_core.toml ota_dc --corner tt` still gives core_gain 89.94 dB). The run was
-stopped in its faults, so the faults and int1_core's configuration are not in it; the int1_core
-figures are from `signoff run signoff/int1_core.toml` alone (2026-12-24 05:30 UTC, SIGNOFF PASS).
-FoM = SNDR + 10 log10(78.125 kHz / 3.85 mW) is 145.3 dB at tt. The crossings (`make crossings`), the
-DC transfer sweep (`make dc-sweep`) and the model's SNDR against level and frequency (`make
-model-sweep`) are in the datasheet; the crossings there predate the split-tail keeper except for
-the loop bench (signoff/pending).
+Every figure above is from `make test` inside `.ci/run` on a clean clone (a sibling folder, empty
+HOME), 2026-12-24 15:01-15:45 UTC, commit fdc3fa4, which ended SIGNOFF PASS for both
+configurations; run folders are under `build/signoff/caelum/spec/BENCH/CORNER` at tt (1.8 V, 27 C),
+ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C) and ff_hot (1.9 V, 125 C), resistors and capacitors
+high at ss and low at ff. "Extracted" rows simulate the OTA and int1_array from the drawn layout
+(Magic, capacitance only, fingers merged); clkgen, the switches, cmfb, comparator, biasgen and
+int2's capacitors are their schematics with junction areas and estimated wire loads. The model rows
+come from the real-number model, whose parameters the model bench measures on those netlists at the
+same corner; the SNDR tone is 8.09 kHz (bin 53 of 2^16 points) and the row is the least of four
+records with fixed noise seeds. The spec group gave 43 of 43 items, the faults 3 of 3 (the
+resonator fault reruns the model at the four corners), and `signoff run signoff/int1_core.toml`
+(DRC, LVS, extraction, core_gain and its two layout faults) passed in the same run. FoM = SNDR +
+10 log10(78.125 kHz / 3.85 mW) is 145.0 dB at tt. The crossings (`make crossings`), the DC transfer
+sweep (`make dc-sweep`) and the model's SNDR against level and frequency (`make model-sweep`) are
+in the datasheet; the crossings there predate the split-tail keeper except for the loop bench
+(signoff/pending).
 
-Run times. The 30-minute aim is not met on this machine. In the run above the spec group took
-5161 s on 8 cores: the dc decks took 15.5-22.2 minutes each (nine of them, with the mismatch
-samples), agree 20.8-25.6 minutes a corner, startup 10.6-19.4, the model bench 8.4-18.9 (its block
-runs now start from their operating point: 3m49s alone at tt on a shared machine, against 13m20s
-from a supply ramp), cmfb 9.4-10.7, ota_dc 4.3-5.7, loop 2.6-4.4 and the flow 7.7 minutes. The
-previous landing's `.ci/run` took 46m42s on another machine, where the dc deck took 277-304 s; the
-same deck takes about four times that here, with every other bench slowed alike (a Python loop runs
-at about half the speed of a current desktop core). `signoff run signoff/int1_core.toml` alone took
-187-262 s. Drawing and extracting int1_core and its leaves (`make layout extracted`) takes about
-18 s, and the tests 40-70 s on four workers.
+Run times. `.ci/run` took 43m39s on 8 cores, over the 30-minute aim (signoff/pending): the tests
+17 s on four workers, drawing and extracting int1_core and its leaves about 10 s, the modulator's
+spec group 2198 s, its faults 305 s, and int1_core's configuration about 150 s (DRC 38 s, LVS 9 s,
+extraction 9 s, spec 74 s, faults 13 s). In the spec group, the runs' own lengths add up to 14,201 s:
+the nine dc decks 367-460 s each (3,651 s), agree 551-716 s a corner (2,567 s; its transistor dc
+deck runs beside its block runs), startup 266-545 s (1,619 s), the model bench 259-316 s a corner,
+the 20 comparator samples 1,092 s in all, cmfb 990 s, switches 735 s, ota_dc 633 s, clocks 467 s,
+loop 370 s, kick 353 s and the flow 261 s. The previous whole run, `.ci/run` of commit d496fcf on
+the same day on a slower machine, took 6023 s and failed (model_ota's operating points at ss_cold,
+mended since).
 
 Block figures, the crossings, the DC sweep and the project's own rows are in the datasheet
 ([doc/datasheet.md](doc/datasheet.md)); the review cases and their state in

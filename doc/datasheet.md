@@ -8,9 +8,10 @@ agreement with the transistors are judged on a real-number model of the loop, wh
 from block runs on transistors at each corner.
 
 Where each figure comes from. The README's results table holds the latest sign-off figures, from
-`.ci/run` on a clean clone (2026-12-24 07:38-09:06 UTC, commit 87027bc: drawn leaves, split-tail
-keeper, phase-line loads). The block tables below are from the runs named with them, most of them
-before those changes; where they differ from the README, the README's figure is the newer.
+`.ci/run` on a clean clone (2026-12-24 15:01-15:45 UTC, commit fdc3fa4, SIGNOFF PASS: drawn leaves,
+split-tail keeper, phase-line loads). The block tables below are from the runs named with them,
+most of them before those changes; where they differ from the README, the README's figure is the
+newer.
 
 Where each figure comes from:
 
@@ -99,14 +100,13 @@ OTA input offset (core_dc, int1_core alone, 30 mismatch samples at tt, extracted
 
 ## Loop model (sign-off, model and agree)
 
-Figures in this section, in the reference and input currents and in the decimator section are from
-`.ci/run` on a clean clone (2026-12-24, 00:30-01:17 UTC, commit c0660db; run folders under
-`build/signoff/caelum/spec/model`, `agree`, `dc`, `decim` and `flow`), except the SNDR sweeps
-(`make model-sweep`, below) and the model's parameters and rows, which are from the block runs
-started from their operating point (design notes "The model and agree benches took 705-829 s a corner, over half of the sign-off's 47-55 minutes" and "A 0.5 us settle from the operating point was too short at ss_hot"): `signoff sim signoff/caelum.toml model
---corner C -j 1` at each corner and `... agree` at tt and ss_hot (2026-12-24, 05:45-06:46 UTC;
-`build/c_model_C`, `build/c_agree_C`). The agreement at ss_cold and ff_hot is still the CI run's,
-on the earlier block runs.
+The model's parameters and rows and the agreement in this section are from `.ci/run` on a clean
+clone (2026-12-24, 15:01-15:45 UTC, commit fdc3fa4, SIGNOFF PASS; run folders
+`build/signoff/caelum/spec/model/CORNER` and `agree/CORNER`), the first whole run with the OTA
+transfer swept from its balanced point (design notes, "model_ota's operating points still failed at
+ss_cold"). The reference and input currents and the decimator section are from the earlier `.ci/run`
+on a clean clone (2026-12-24, 00:30-01:17 UTC, commit c0660db; `build/signoff/caelum/spec/dc`,
+`decim` and `flow`), and the SNDR sweeps from `make model-sweep` (below).
 
 The model (`model/caelum_model.sv`, real numbers in Icarus) runs the loop's difference equations one
 clock at a time: y1 += a1 (u - d FS) - g y2 and y2 += a2 (y1 - d FS), with d the comparator's
@@ -119,18 +119,18 @@ the sign-off's header and netlist (int1_core and the OTA extracted, the other ce
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | block run |
 |---|---|---|---|---|---|
-| a1 | 0.39994 | 0.39992 | 0.40050 | 0.40042 | model_coef: regression of int1's change of state |
-| g (+ is the designed -g y2) | 2.520e-03 | 2.618e-03 | 2.619e-03 | 2.427e-03 | model_coef, y2 driven +-0.3 V |
-| a2 | 0.25011 | 0.25011 | 0.25006 | 0.24989 | model_int2: int2 with the comparator |
-| full scale, int1's DAC over a1 (mV) | 299.86 | 299.88 | 299.44 | 299.46 | model_coef |
-| OTA gain at 0 V, int1 / int2 (dB) | 90.5 / 91.7 | 87.6 / 90.2 | 87.9 / 89.2 | 86.2 / 85.8 | model_ota, dc fixture and ac |
-| saturation of y1, low / high (V) | -1.263 / 1.263 | -1.253 / 1.253 | -1.173 / 1.173 | -1.230 / 1.230 | model_ota, target +-1.3 V |
-| saturation of y2, low / high (V) | -1.294 / 1.294 | -1.283 / 1.283 | -1.233 / 1.233 | -1.278 / 1.278 | model_ota |
-| int1 time constant (ns) / slew (V/us) | 3.15 / 69 | 3.24 / 58 | 2.54 / 56 | 2.83 / 78 | settle, 0.4 V step |
-| int2 time constant (ns) / slew (V/us) | 4.35 / 17 | 4.01 / 17 | 5.23 / 13 | 4.95 / 15 | model_int2, steps up to 0.1 V |
-| integrating time (ns) | 47.5 | 46.5 | 46.9 | 47.8 | settle |
-| comparator offset / hysteresis (mV) | 0.046 / 0.183 | 0.052 / 0.184 | 0.051 / 0.184 | 0.045 / 0.183 | comp, no mismatch |
-| input noise in band (uV rms, estimate) | 10.47 | 8.75 | 11.67 | 12.87 | noise |
+| a1 | 0.40012 | 0.40005 | 0.40084 | 0.40074 | model_coef: regression of int1's change of state |
+| g (+ is the designed -g y2) | 2.521e-03 | 2.618e-03 | 2.621e-03 | 2.428e-03 | model_coef, y2 driven +-0.3 V |
+| a2 | 0.25012 | 0.25010 | 0.24991 | 0.24982 | model_int2: int2 with the comparator |
+| full scale, int1's DAC over a1 (mV) | 299.86 | 299.91 | 299.30 | 299.37 | model_coef |
+| OTA gain at 0 V, int1 / int2 (dB) | 90.8 / 92.0 | 87.5 / 90.4 | 88.2 / 89.6 | 86.4 / 86.1 | model_ota_gain, each level started from model_ota's sweep |
+| saturation of y1, low / high (V) | -1.263 / 1.263 | -1.253 / 1.253 | -1.173 / 1.173 | -1.229 / 1.229 | model_ota, target +-1.3 V |
+| saturation of y2, low / high (V) | -1.295 / 1.295 | -1.283 / 1.283 | -1.233 / 1.233 | -1.278 / 1.278 | model_ota |
+| int1 time constant (ns) / slew (V/us) | 3.14 / 67 | 3.22 / 56 | 2.54 / 54 | 2.78 / 75 | settle, 0.4 V step |
+| int2 time constant (ns) / slew (V/us) | 4.35 / 17 | 4.00 / 17 | 5.22 / 14 | 4.96 / 15 | model_int2, steps up to 0.1 V |
+| integrating time (ns) | 47.4 | 46.4 | 46.8 | 47.8 | settle |
+| comparator offset / hysteresis (mV) | 0.046 / 0.183 | 0.052 / 0.184 | 0.050 / 0.184 | 0.045 / 0.183 | comp, no mismatch |
+| input noise in band (uV rms, estimate) | 10.33 | 8.62 | 11.46 | 12.71 | noise |
 
 The int2 slew is the largest slope seen in steps of up to 0.1 V, a lower bound of the true slew rate,
 so the model slews int2 no faster than the circuit. The saturation is the least and largest output of
@@ -141,11 +141,11 @@ ota_dc bench compares the two over +-0.5 V.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | least margin |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 8.09 kHz (bin 53 of 2^16), to 78.125 kHz (dB), least of four seeds | 71.88 | 72.14 | 70.89 | 71.56 | >= 70 (76 stretch) | 0.89 |
-| same, seeds 1 / 2 / 3 / 4 (dB) | 72.48 / 72.07 / 71.88 / 72.39 | 72.14 / 72.53 / 72.70 / 72.15 | 72.44 / 72.41 / 70.89 / 72.70 | 71.95 / 71.94 / 71.56 / 71.76 | | |
-| largest integrator state at -3 dBFS (V) | 0.373 | 0.373 | 0.368 | 0.375 | <= 0.5 | 0.125 |
-| of which y2 (V) | 0.143 | 0.144 | 0.139 | 0.146 | | |
-| model against transistors, +-150 mV recovered (% FS) | 0.025 | 0.049 | 0.106 | 0.019 | <= 1 | 0.894 |
+| SNDR at -6 dBFS, 8.09 kHz (bin 53 of 2^16), to 78.125 kHz (dB), least of four seeds | 71.97 | 71.84 | 72.19 | 71.61 | >= 70 (76 stretch) | 1.61 |
+| same, seeds 1 / 2 / 3 / 4 (dB) | 72.64 / 71.97 / 72.32 / 72.47 | 72.66 / 72.46 / 72.35 / 71.84 | 72.26 / 72.36 / 72.19 / 72.49 | 72.30 / 71.61 / 72.25 / 71.67 | | |
+| largest integrator state at -3 dBFS (V) | 0.371 | 0.375 | 0.385 | 0.375 | <= 0.5 | 0.115 |
+| of which y2 (V) | 0.143 | 0.144 | 0.156 | 0.147 | | |
+| model against transistors, +-150 mV recovered (% FS) | 0.021 | 0.071 | 0.123 | 0.097 | <= 1 | 0.877 |
 | FoM = SNDR + 10 log10(78.125 kHz / power) (dB), power from the dc run | 145.0 | | | | | |
 
 The SNDR is taken over 2^16 points after 2048 settling cycles, with a Hann window, the tone's bin
@@ -157,8 +157,8 @@ the specification's definition:
 
 | recovered (mV) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| +150 mV, transistors / model | 149.81 / 149.87 | 149.720 / 149.867 | 149.781 / 150.099 | 149.823 / 149.880 |
-| -150 mV, transistors / model | -149.79 / -149.86 | -149.752 / -149.868 | -149.790 / -150.108 | -149.846 / -149.882 |
+| +150 mV, transistors / model | 149.803 / 149.866 | 149.643 / 149.839 | 149.793 / 150.162 | 149.854 / 150.146 |
+| -150 mV, transistors / model | -149.806 / -149.864 | -149.607 / -149.818 | -149.801 / -150.141 | -149.846 / -150.108 |
 
 The model's spectrum at -6 dBFS, tt:
 
