@@ -246,7 +246,7 @@ Review of the drawn core
      - high
      - The keeper's tails are split, one on each source of each pair, with a 1 Mohm res_high_po between the sources (no current at balance, so no headroom is lost); the tails are L 8, and their gate node is held by 0.2 pF so that the keeper does not switch on late in a start-up. The out-of-reach records are removed. The kick is a bench of its own with the row cm_kick (at most 23%, the step response of a 45 deg loop). The design note "Start-up at ff 1.9 V -40 C gave no figure" now says that a source resistor costs I R of headroom only in series with a shared tail.
      - pm_cm, pm_cm_ff_cold and cm_kick rows; the loop bench at the eight crossings (``signoff sim crossings/crossings.toml loop``); design note "The common-mode loop was underdamped at ff 1.9 V -40 C"
-     - met in the clean-clone ``.ci/run`` of 2026-12-24 07:38 UTC (commit 87027bc), stopped in its faults: pm_cm 61.4 (tt), 65.2 (ss_cold), 78.6 (ss_hot), 55.2 deg (ff_hot), pm_cm_ff_cold 51.3 deg, cm_kick 9.7-13.0 %; at the crossings (loop bench alone, before the leaves were joined) 51.5-71.7 deg at seven of eight, ff_hot_phigh without a figure (listed in signoff/pending). The 55 deg aim is missed at ff_hot and ff 1.9 V -40 C
+     - met in the clean-clone ``.ci/run`` of 2026-12-24 15:01 UTC (commit fdc3fa4, SIGNOFF PASS): pm_cm 61.4 (tt), 65.2 (ss_cold), 78.6 (ss_hot), 55.2 deg (ff_hot), pm_cm_ff_cold 51.3 deg, cm_kick 9.7-13.0 %; ``make crossings`` (2026-12-24 16:00 UTC, commit 106eff8, whole) gives pm_cm 51.3-71.4 deg at all eight crossings. The 55 deg aim is missed at ff 1.9 V -40 C (51.3) and ff 1.7 V -40 C (54.7)
    * - F1
      - Keeper zero near the common-mode crossover
      - The plan allowed the keeper's zero 3x above or below the common-mode crossover. A two-pole loop with the keeper's doublet gives -15 to +14 deg with the zero 3x above, and 47-62 deg with it 3x below.

@@ -94,7 +94,8 @@ resonator fault reruns the model at the four corners), and `signoff run signoff/
 (DRC, LVS, extraction, core_gain and its two layout faults) passed in the same run. FoM = SNDR +
 10 log10(78.125 kHz / 3.85 mW) is 145.0 dB at tt. The crossings (`make crossings`), the DC transfer
 sweep (`make dc-sweep`) and the model's SNDR against level and frequency (`make model-sweep`) are
-in the datasheet; the crossings there predate the split-tail keeper except for the loop bench
+in the datasheet; `make crossings` (2026-12-24 16:00-16:47 UTC, commit 106eff8) meets every row
+with a figure at the eight crossings, and the noise bench has no operating point at ff 1.9 V -40 C
 (signoff/pending).
 
 Run times. `.ci/run` took 43m39s on 8 cores, over the 30-minute aim (signoff/pending): the tests

@@ -19,7 +19,7 @@ Where each figure comes from:
   `build/signoff/caelum/spec/BENCH/CORNER`) at its four corners: tt (1.8 V, 27 C), ss_cold (1.7 V,
   -40 C), ss_hot (1.7 V, 125 C) and ff_hot (1.9 V, 125 C), resistors and capacitors high at ss and low
   at ff.
-- "crossings" is `make crossings` (2026-12-23, 19:00-20:24 UTC, stopped before its last cmfb run (ss_cold_plow), the comparator runs and the rows' own low-supply variants, for CI time; `build/crossings/spec/`), the same benches at the eight
+- "crossings" is `make crossings` (2026-12-24, 16:00-16:47 UTC, commit 106eff8, whole; `build/crossings/spec/`), the same benches at the eight
   crossings of `crossings/crossings.toml`.
 - "dc sweep" is `make dc-sweep` (2026-12-23, 19:46-20:24 UTC, stopped after the eight levels shown, for CI time; `build/dc_sweep/spec/`).
 - "extracted": int1_core and its OTA are simulated from the drawn layout, extracted by Magic
@@ -303,31 +303,29 @@ and CMFBs, the switches' drive and the 10 uA bias reference; it is not split fur
 and hot at low supply (ff_hot_lv: ff, 1.7 V, 125 C), fast and cold (ff_cold: ff, 1.9 V, -40 C;
 ff_cold_lv: ff, 1.7 V, -40 C), slow and cold at high supply (ss_cold_hv: ss, 1.9 V, -40 C), and
 passives against transistors (ss_cold_plow and ss_hot_plow: ss at 1.7 V with resistors and
-capacitors low; ff_cold_phigh and ff_hot_phigh: ff at 1.9 V with them high). Run of
-2026-12-23, 19:00-20:24 UTC (`build/crossings/spec/`, int1_core and its OTA extracted, every other
-cell schematic), on this design. It was stopped before its last cmfb run (ss_cold_plow), the
-comparator runs and the rows' own variants at the crossings (which repeat other crossings). The
-noise and comparator rows, and the dc run at ff_cold_phigh, are from later runs of those benches
-alone on the same circuits (2026-12-23 23:43 to 00:20 UTC, commit 739ce1c, the noise bench with the
-floor conductance of design note "The noise bench's operating point failed at ff -40 C"), as is the cmfb run at ss_cold_plow. The limits are the rows'
-own; "no figure" means the bench ran and gave none.
+capacitors low; ff_cold_phigh and ff_hot_phigh: ff at 1.9 V with them high). Run of 2026-12-24,
+16:00-16:47 UTC, commit 106eff8 (split-tail keeper, drawn leaves, phase-line loads, one 1e12 ohm
+floor; `build/crossings/spec/`, int1_core's leaves and the OTA extracted, every other cell
+schematic), whole, with the rows' own variants at each crossing. The limits are the rows' own; "no
+figure" means the bench ran and gave none.
 
 | figure | limit | ff_hot_lv | ff_cold | ff_cold_lv | ss_cold_hv | ss_cold_plow | ss_hot_plow | ff_cold_phigh | ff_hot_phigh | least margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| OTA DC gain, clocked cmfb (dB) | >= 80 | 82.9 | 92.1 | 90.1 | 90.1 | 86.5 | 85.4 | 92.1 | 85.6 | 2.9 |
+| OTA DC gain, clocked cmfb (dB) | >= 80 | 82.9 | 92.1 | 90.0 | 90.1 | 86.1 | 85.4 | 92.1 | 85.6 | 2.9 |
+| clocked cmfb less stand-in (dB) | +-0.5 | -0.24 | -0.08 | -0.07 | -0.02 | -0.39 | -0.31 | -0.06 | -0.07 | 0.11 |
 | tail headroom (mV) | >= 100 | 518 | 427 | 331 | 317 | 224 | 406 | 425 | 611 | 124 |
-| pm_int1 (deg) | >= 60 | 63.8 | 65.5 | 64.8 | 69.5 | 64.8 | 63.4 | 69.2 | 67.9 | 3.4 |
-| pm_int2 (deg) | >= 60 | 80.5 | 80.7 | 80.5 | 82.2 | 81.0 | 81.0 | 81.7 | 81.5 | 20.5 |
-| pm_boost (deg) | >= 45 | 59.3 | 57.8 | 57.8 | 59.2 | 59.6 | 58.4 | 57.7 | 59.1 | 12.7 |
-| pm_cm (deg) | >= 45 | 54.5 | 39.1 | 41.7 | 58.9 | 62.1 | 66.7 | 47.9 | 61.4 | -5.9 |
-| settling (ns) | <= 35 | 26.1 | 24.6 | 25.5 | 30.2 | 27.7 | 28.1 | 27.7 | 25.9 | 4.8 |
-| noise (uV, estimate) | <= 15 | 12.88 | 9.65 | 9.65 | 8.73 | 9.68 | 12.92 | 8.71 | 11.63 | 2.08 |
-| start-up (us) | <= 5 | 2.10 | 2.35 | 2.45 | 3.45 | 3.60 | 2.65 | 2.40 | 1.85 | 1.40 |
-| late clock (us) | <= 1.6 | 1.05 | 1.05 | 1.10 | 1.40 | 1.35 | 1.15 | 1.20 | 1.10 | 0.20 |
-| late bias (us) | <= 5 | 2.80 | 2.90 | 2.95 | 4.00 | 4.15 | 3.15 | 2.90 | 2.45 | 0.85 |
-| dc error (% FS) | <= 1 | 0.057 | 0.059 | 0.056 | 0.091 | 0.076 | 0.060 | 0.063 | 0.102 | 0.898 |
-| supply power (mW) |  | 3.70 | 4.05 | 3.49 | 4.00 | 3.43 | 3.63 | 4.04 | 4.23 |  |
-| least non-overlap (ns) | >= 1 | 1.53 | 1.53 | 1.66 | 2.07 | 2.04 | 1.74 | 1.89 | 1.87 | 0.53 |
+| pm_int1 (deg) | >= 60 | 65.0 | 66.8 | 66.0 | 70.7 | 66.1 | 64.7 | 70.3 | 69.0 | 4.7 |
+| pm_int2 (deg) | >= 60 | 80.6 | 80.8 | 80.6 | 82.3 | 81.2 | 81.1 | 81.7 | 81.6 | 20.6 |
+| pm_boost (deg) | >= 45 | 59.2 | 57.8 | 57.8 | 59.2 | 59.6 | 58.4 | 57.7 | 59.0 | 12.7 |
+| pm_cm (deg) | >= 45 | 57.2 | 51.3 | 54.7 | 62.6 | 54.9 | 71.4 | 62.4 | 65.0 | 6.3 |
+| settling (ns) | <= 35 | 26.1 | 24.9 | 25.8 | 30.9 | 28.1 | 28.1 | 28.1 | 26.1 | 4.2 |
+| noise (uV, estimate) | <= 15 | 12.72 | no figure | 9.55 | 8.58 | 9.52 | 12.64 | no figure | 11.49 | 2.28 |
+| start-up (us) | <= 5 | 2.15 | 2.00 | 2.45 | 2.40 | 2.85 | 2.75 | 2.05 | 1.85 | 2.15 |
+| late clock (us) | <= 1.6 | 1.10 | 1.20 | 1.25 | 1.40 | 1.35 | 1.25 | 1.30 | 1.15 | 0.20 |
+| late bias (us) | <= 5 | 2.85 | 2.35 | 2.75 | 2.85 | 3.25 | 3.15 | 2.35 | 2.15 | 1.75 |
+| dc error (% FS) | <= 1 | 0.057 | 0.090 | 0.054 | 0.136 | 0.067 | 0.070 | 0.053 | 0.093 | 0.864 |
+| supply power (mW) |  | 3.71 | 4.06 | 3.50 | 4.02 | 3.44 | 3.64 | 4.05 | 4.25 |  |
+| least non-overlap (ns) | >= 1 | 1.54 | 1.53 | 1.66 | 2.07 | 2.04 | 1.74 | 1.89 | 1.87 | 0.53 |
 | largest non-overlap (ns) | <= 3 | 1.76 | 1.66 | 1.81 | 2.21 | 2.22 | 1.99 | 2.02 | 2.04 | 0.78 |
 | delay margin (ns) | >= 0 | 0.86 | 1.06 | 1.00 | 1.49 | 1.25 | 0.96 | 1.42 | 1.34 | 0.86 |
 | p2 high (ns) | >= 45 | 47.6 | 47.8 | 47.4 | 47.1 | 46.8 | 47.2 | 47.4 | 47.4 | 1.8 |
@@ -335,34 +333,23 @@ own; "no figure" means the bench ran and gave none.
 | Ron OTA side (ohm) | <= 500 | 219 | 124 | 214 | 194 | 401 | 306 | 124 | 162 | 99 |
 | plate CM step (mV) | <= 30 | 3.3 | 8.1 | 2.5 | 18.8 | 6.4 | 2.2 | 8.0 | 3.9 | 11.2 |
 | bias restart (%) | <= 1 | 0.0044 | 0.0004 | 0.0004 | 0.0003 | 0.0002 | 0.0041 | 0.0003 | 0.0053 | 0.9947 |
-| cm_error (mV) | +-5 | 1.41 | -1.56 | -1.11 | -2.18 | no figure | 1.68 | -1.49 | 1.82 | 2.82 |
+| cm_error (mV) | +-5 | 1.35 | -1.54 | -1.16 | -2.59 | -3.06 | 1.73 | -1.56 | 1.81 | 1.94 |
 | comparator decision, 1 mV (ns) |  | 0.61 | 0.39 | 0.53 | 0.53 | 0.72 | 0.77 | 0.38 | 0.48 |  |
 
 What the crossings found, and where each case stands:
 
-- pm_cm at ff 1.9 V -40 C, 39.1 deg, and at ff 1.7 V -40 C,
-  41.7 deg (row 45): int1's common-mode loop in p2, where the CMFB
-  keeper's zero sits near the loop's crossover at cold (design note "Start-up at ff 1.9 V -40 C gave no figure"). Kept as the row
-  pm_cm_ff_cold (ff_hot at -40 C) and listed in `signoff/pending`, with the ff 1.7 V case.
-- noise at ff_cold, ff_cold_lv and ff_cold_phigh: the noise bench's operating point failed
-  ("Transient op failed") in the first run; with the bench's floor conductance at 1 Gohm (design
-  design note "The noise bench's operating point failed at ff -40 C") they give 9.65, 9.65 and 8.71 uV, and the eight crossings at most 12.92 uV (ss_hot_plow).
-- cmfb at ss_cold_plow (ss, 1.7 V, -40 C, resistors and capacitors low): the bench's operating point
-  does not converge. Its transient fallback ran 24 minutes without ending; with a floor conductance
-  of 1 Gohm it fails at once ("Transient op failed"), and that conductance moved tt's cm_error from
-  -1.25 to -2.34 mV, so it was not kept. No figure; listed in `signoff/pending`. ss_cold (ss, 1.7 V,
-  -40 C, resistors and capacitors high) gives -3.01 mV in the sign-off.
-- dc at ff_cold_phigh: the first run ended after its operating point with no transient and no error
-  in its log; run again alone, it gives 0.063 % FS and 4.04 mW.
-- ota_dc at ff_cold_lv: in this run (before design note "ota_dc's operating point failed again at ff 1.7 V -40 C"'s bench change) one stand-in operating
-  point failed; after the change, `signoff sim signoff/caelum.toml ota_dc` at ff_hot with 1.7 V and
-  -40 C (the same corner) gives 90.0 dB with the
-  clocked cmfb and -0.04 dB against the
-  stand-in (row ota_gain_ff_cold_lowvdd).
-- The cases of the first cut's crossings, X1-X3 (doc/design_review.rst), are rows of their own and met:
-  ota_gain at ff 1.7 V 125 C 82.9 dB, non-overlap at ff 1.9 V
-  -40 C 1.53 ns, start-up at ff 1.9 V -40 C
-  2.35 us.
+- Every row with a figure is met at every crossing, pm_cm among them: 51.3 deg at ff 1.9 V -40 C
+  and 54.7 deg at ff 1.7 V -40 C with the split-tail keeper (39.1 and 41.7 deg before it), and
+  cmfb at ss_cold_plow, which had no operating point before, gives -3.06 mV.
+- noise at ff_cold and ff_cold_phigh (ff, 1.9 V, -40 C): the noise bench's operating point fails
+  at the common 1e12 ohm floor (ff_cold: gmin and source stepping failed and the transient fallback
+  had not ended when the bench's 30 minutes ran out; ff_cold_phigh: "Transient op failed, timestep
+  too small"). With a 1 Gohm floor on that bench alone they gave 9.65 and 8.71 uV before (design
+  note "The noise bench's operating point failed at ff -40 C"); ff_cold_lv, the same process and
+  temperature at 1.7 V, gives 9.55 uV now. No figure; listed in `signoff/pending`.
+- The cases of the first cut's crossings, X1-X3 (doc/design_review.rst), are rows of their own and
+  met: ota_gain at ff 1.7 V 125 C 82.9 dB, non-overlap at ff 1.9 V -40 C 1.53 ns, start-up at ff
+  1.9 V -40 C 2.00 us.
 
 ## DC transfer (make dc-sweep)
 
