@@ -624,3 +624,17 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    ss 1.6 V -40 C needed the 300 iterations). `signoff sim signoff/caelum.toml model --corner
    ss_cold` then gave sndr_db 71.84 dB and int1's gain 87.5 dB; at tt the gains at 0 V are as
    before (34549 and 39927).
+77. **The noise bench has no operating point at ff 1.9 V -40 C with the common floor** (`make
+   crossings`, 2026-12-24 16:00 UTC, commit 106eff8: ff_cold's transient fallback outlasted the
+   bench's 30 minutes; ff_cold_phigh "Transient op failed, timestep too small"). The bench's dc
+   servos (the 1e15 H inductors that close int1's and int2's output and common-mode loops at dc)
+   leave direct Newton, gmin and source stepping without a start at ff -40 C once the floor is
+   1e12 ohm; the 1 Gohm floor that once mended it (the entry "The noise bench's operating point
+   failed at ff -40 C") is gone with the one floor. At the four sign-off corners and the six other
+   crossings every operating point converges by gmin stepping. Tried, in copies of the two runs'
+   decks: the transient fallback in 10 ns steps over 5 us (`optran 1 1 1 10n 5u 0`) ends at ff_cold
+   and gives 9.54 uV, in line with ff_cold_lv's 9.55 uV, but had not ended at ff_cold_phigh after
+   15 minutes; itl1 500 and 20 gmin and source steps did not end or failed. Not mended: no figure
+   at those two crossings, listed in signoff/pending (crossings). The way the model's OTA transfer
+   was mended (each operating point started at a swept solution, the entry "model_ota's operating
+   points still failed at ss_cold") is the next attempt.
