@@ -107,7 +107,9 @@ deck runs beside its block runs), startup 266-545 s (1,619 s), the model bench 2
 the 20 comparator samples 1,092 s in all, cmfb 990 s, switches 735 s, ota_dc 633 s, clocks 467 s,
 loop 370 s, kick 353 s and the flow 261 s. The previous whole run, `.ci/run` of commit d496fcf on
 the same day on a slower machine, took 6023 s and failed (model_ota's operating points at ss_cold,
-mended since).
+mended since). A second `.ci/run` on a clean clone at commit 5d24865 (documents only since fdc3fa4;
+2026-12-24 17:09-17:55 UTC) gave the same figures and SIGNOFF PASS in 45m48s (spec group 2379 s,
+faults 242 s).
 
 Block figures, the crossings, the DC sweep and the project's own rows are in the datasheet
 ([doc/datasheet.md](doc/datasheet.md)); the review cases and their state in
