@@ -8,12 +8,13 @@ vtarget vt 0 {vt_level}
 * each ac finds its own operating point from junction guesses, which the otas' gain-boost loops made
 * fail at ss_cold. Ahead of this deck meas.blocks.level_nodesets writes, from model_ota's sweep, a
 * parameter nsI and a .nodeset v(node)={nsI} for each node I, a vector atI of that node's voltage at
-* the 27 levels, and their count ns_count; each level sets every node's nodeset to its swept value
+* the levels, their count ns_count, and the levels as the vector ns_levels (meas.blocks.gain_levels);
+* each level sets every node's nodeset to its swept value
 
 .control
 let k = 0
-while k < 27
-  let level = 0.1 * k - 1.3
+while k < length(ns_levels)
+  let level = ns_levels[k]
   alterparam vt_level = $&level
   let i = 0
   while i < ns_count

@@ -10,7 +10,8 @@ GAIN_POINTS = 27
 
 
 def gain_levels():
-    """model_ota_gain's levels: -1.3 to +1.3 V target in 0.1 V steps, as its loop sets them."""
+    """model_ota_gain's levels, -1.3 to +1.3 V target in 0.1 V steps; the deck takes them from
+    level_nodesets' lines."""
     return [round(0.1 * k - 1.3, 10) for k in range(GAIN_POINTS)]
 
 
@@ -81,8 +82,8 @@ def read_raw(path):
 def level_nodesets(path, levels, target="v(vt)", drive=("s",)):
     """Deck lines that start an operating point at a swept solution: a parameter nsI and a
     .nodeset v(node)={nsI} for each node I of the sweep in `path` (an ngspice ascii raw file), a
-    vector atI of that node at each level (the sweep's last visit of the level on `target`) and
-    their count ns_count. The target and the sweep's own `drive` nodes are left out, and so are
+    vector atI of that node at each level (the sweep's last visit of the level on `target`), their
+    count ns_count, and the levels themselves as the vector ns_levels. The target and the sweep's own `drive` nodes are left out, and so are
     device-internal nodes (names with #), which follow their terminals."""
     vectors = read_raw(path)
     if target not in vectors:
@@ -108,10 +109,12 @@ def level_nodesets(path, levels, target="v(vt)", drive=("s",)):
     lines = [f"* written by meas.blocks.level_nodesets from {Path(path).name}: {len(nodes)} nodes at {len(levels)} levels"]
     lines += [f".param ns{index}=0" for index in range(len(nodes))]
     lines += [f".nodeset v({node})={{ns{index}}}" for index, node in enumerate(nodes)]
+    # compose reads "1 -2 3" as two values, 1 - 2 and 3, so each value is written in parentheses
     lines.append(".control")
     for index, node in enumerate(nodes):
-        values = " ".join(f"{vectors[f'v({node})'][row]:.9g}" for row in rows)
+        values = " ".join(f"({vectors[f'v({node})'][row]:.9g})" for row in rows)
         lines.append(f"compose at{index} values {values}")
+    lines.append("compose ns_levels values " + " ".join(f"({level:.9g})" for level in levels))
     lines += [f"let ns_count = {len(nodes)}", ".endc"]
     return lines
 

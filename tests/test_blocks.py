@@ -227,9 +227,10 @@ def test_level_nodesets_takes_each_level_at_its_last_visit(tmp_path):
     lines = blocks.level_nodesets(path, [-0.1, 0.0, 0.1])
     assert ".nodeset v(a)={ns0}" in lines
     assert ".nodeset v(x1.tn)={ns1}" in lines
-    assert "compose at0 values 50 40 30" in lines
-    assert "compose at1 values -5 -4 -3" in lines
+    assert "compose at0 values (50) (40) (30)" in lines
+    assert "compose at1 values (-5) (-4) (-3)" in lines
     assert "let ns_count = 2" in lines
+    assert "compose ns_levels values (-0.1) (0) (0.1)" in lines
     text = "\n".join(lines)
     assert "v(s)" not in text and "v(vt)" not in text and "#body" not in text
 
