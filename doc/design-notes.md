@@ -623,7 +623,12 @@ Each entry names the run that showed it (bench and corner, schematic unless said
    fallback past true gmin stepping (three such starts in each sweep, none in the `ac` points;
    ss 1.6 V -40 C needed the 300 iterations). `signoff sim signoff/caelum.toml model --corner
    ss_cold` then gave sndr_db 71.84 dB and int1's gain 87.5 dB; at tt the gains at 0 V are as
-   before (34549 and 39927).
+   before (34549 and 39927). A fault of the first cut, found on reading it again: the generated
+   `compose` lines wrote each node's levels as bare numbers, and compose reads "1 -2 3" as 1 - 2
+   and 3, so a node below 0 V would have had its nodesets shifted to other levels. No node of this
+   deck is below 0 V (the generated lines at ss_cold hold none), so no figure moved; every value is
+   now written in parentheses, and the levels come from the same lines instead of a second copy in
+   the deck (`ss_cold` copy: the same 27 gains, no fallback).
 77. **The noise bench has no operating point at ff 1.9 V -40 C with the common floor** (`make
    crossings`, 2026-12-24 16:00 UTC, commit 106eff8: ff_cold's transient fallback outlasted the
    bench's 30 minutes; ff_cold_phigh "Transient op failed, timestep too small"). The bench's dc
